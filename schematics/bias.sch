@@ -1,0 +1,30 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias.sch  NMOS mirror reference from iref} -220 -320 0 0 0.4 0.4 {}
+T {two 2u/1u fingers at 10 uA each set the mirror unit;
+L of 1u keeps the copies matched and their output resistance high} 60 -60 0 0 0.2 0.2 {}
+T {nbias routing to sinks, tails and injector} 260 40 0 0 0.2 0.2 {}
+T {5.2 kOhm with the mirror gates filters the diode noise and
+keeps the kick of the latch and injector off the reference} 100 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 200 1 0 {name=R1 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 70 200 0 0 {name=l9 lab=iref}
+C {devices/lab_pin.sym} 130 200 0 0 {name=l10 lab=nbias}
+C {devices/iopin.sym} -200 -240 0 0 {name=p1 lab=iref}
+C {devices/iopin.sym} -200 -210 0 0 {name=p2 lab=nbias}
+C {devices/iopin.sym} -200 -180 0 0 {name=p3 lab=vdd}
+C {devices/iopin.sym} -200 -150 0 0 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 240 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 240 -30 0 0 {name=l5 lab=nbias}
+C {devices/lab_pin.sym} 240 30 0 0 {name=l6 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l7 lab=iref}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l8 lab=vss}
