@@ -1,0 +1,160 @@
+# ==============================================================================
+# channel_prbs.py                   error count and retiming margins of dout
+# ==============================================================================
+
+import os
+import pathlib
+import sys
+
+from benches import prbs7
+
+# ------------------------------------------------------------------------------
+# Retiming requirements
+# ------------------------------------------------------------------------------
+# sg13g2_dfrbpq_1 setup and hold at the sharpest data slew, worst entry of the
+# kit's slow, typical and fast Liberty (slow 1.08 V 125 C in both cases).
+
+FLOP_SETUP = 0.191e-9
+FLOP_HOLD  = 0.0855e-9
+
+LOW_FRACTION  = 0.3
+HIGH_FRACTION = 0.7
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: time, then one column a vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    time, columns = [], [[] for _ in names]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        time.append(values[0])
+        for column, value in zip(columns, values[1::2]):
+            column.append(value)
+    if len(time) < 2:
+        raise MeasureError(f"{path} holds no waveform")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, dict(zip(names, columns))
+
+
+def crossings(time, values, level, direction):
+    """Times at which values cross level, rising (+1), falling (-1) or either (0)."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        rising, falling = before < 0 <= after, before >= 0 > after
+        if (rising and direction >= 0) or (falling and direction <= 0):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        return None
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (moment - time[low]) / span if span else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def bit_edges(clock_edges, count, first=prbs7.PREAMBLE):
+    """The clock edge inside each bit of the stream, from the first compared bit on, or None."""
+    edges = []
+    for index in range(first, first + count + 2):
+        start, stop = prbs7.bit_start(index), prbs7.bit_start(index + 1)
+        inside = [edge for edge in clock_edges if start <= edge < stop]
+        edges.append(inside[0] if len(inside) == 1 else None)
+    return edges
+
+
+def count_errors(time, dout, clock, vdd, expected):
+    """Bits of expected not received; dout just before the edge two bits on carries a bit."""
+    edges = bit_edges(crossings(time, clock, vdd / 2, +1), len(expected))
+    errors = 0
+    for index, bit in enumerate(expected):
+        edge = edges[index + 2]
+        level = value_at(time, dout, edge - 0.05 * prbs7.UNIT_INTERVAL) if edge is not None else None
+        if level is None:
+            errors += 1
+        elif bit == 1 and level > HIGH_FRACTION * vdd:
+            continue
+        elif bit == 0 and level < LOW_FRACTION * vdd:
+            continue
+        else:
+            errors += 1
+    return errors
+
+
+def retiming_windows(time, data, clock, vdd, start, stop):
+    """Least time from a data change to the next clock edge, and from an edge to the next change."""
+    edges = [edge for edge in crossings(time, clock, vdd / 2, +1) if start <= edge <= stop]
+    changes = crossings(time, data, vdd / 2, 0)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two clock edges in the compared bits")
+    setup, hold = [], []
+    for earlier, later in zip(edges, edges[1:]):
+        inside = [change for change in changes if earlier < change <= later]
+        if inside:
+            setup.append(later - inside[-1])
+            hold.append(inside[0] - earlier)
+    if not setup:
+        raise MeasureError("the data never changed between clock edges")
+    return min(setup), min(hold)
+
+
+def figures(path, vdd):
+    time, waves = read_wrdata(path, ["dout", "q", "clock"])
+    expected = prbs7.stream()[prbs7.PREAMBLE:prbs7.PREAMBLE + prbs7.COMPARED]
+    errors = count_errors(time, waves["dout"], waves["clock"], vdd, expected)
+    start, stop = prbs7.bit_start(prbs7.PREAMBLE), prbs7.bit_start(prbs7.PREAMBLE + prbs7.COMPARED)
+    setup, hold = retiming_windows(time, waves["q"], waves["clock"], vdd, start, stop)
+    return {
+        "errors":           errors,
+        "setup_margin_ns":  (setup - FLOP_SETUP) * 1e9,
+        "hold_margin_ns":   (hold - FLOP_HOLD) * 1e9,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    for name, value in figures(pathlib.Path(folder) / "channel_prbs.dat", float(vdd)).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"channel_prbs: {error}")

@@ -1,0 +1,66 @@
+* channel_prbs: 127 PRBS7 bits at 800 Mb/s through the whole channel
+* ==============================================================================
+* channel_prbs.spice                      PRBS7 errors and power of the channel
+* ==============================================================================
+
+.include ../spice/brurx_rx.spice
+.include photodiode.spice
+.include prbs7_bits.inc
+
+* ------------------------------------------------------------------------------
+* Conditions
+* ------------------------------------------------------------------------------
+* phase places the rising clock edge inside each bit, after the delay of the
+* front end. It is one value for every corner.
+
+.param vdd   = 1.2
+.param ipp   = 20u
+.param ibg   = 10u
+.param phase = 0.75n
+
+* ------------------------------------------------------------------------------
+* Supply, reference and controls
+* ------------------------------------------------------------------------------
+
+vsupply   vdd 0       {vdd}
+iref      vdd iref    20u
+vtest     test_en 0   0
+vtx       tx_bit 0    0
+
+* ------------------------------------------------------------------------------
+* Clock from 50 Ohm with 50 ps edges
+* ------------------------------------------------------------------------------
+
+vclock    clock_source 0 pulse(0 {vdd} {pattern_start+phase-25p} 50p 50p {unit_interval/2-50p} {unit_interval})
+rclock    clock_source clk 50
+
+* ------------------------------------------------------------------------------
+* Light on the two diodes
+* ------------------------------------------------------------------------------
+
+blightp   lightp 0 v = ({ibg} + {ipp}/2*v(bit))/0.56
+blightn   lightn 0 v = ({ibg} + {ipp}/2*(1-v(bit)))/0.56
+xdiodep   inp 0 lightp photodiode
+xdioden   inn 0 lightn photodiode
+
+* ------------------------------------------------------------------------------
+* Channel
+* ------------------------------------------------------------------------------
+
+xrx       inp inn clk iref test_en tx_bit dout vdd 0 brurx_rx
+cdout     dout 0 10f
+
+.csparam stop_time  = {pattern_stop}
+.csparam from_time  = {compare_start}
+.csparam supply     = {vdd}
+
+.control
+save v(dout) v(xrx.q) v(xrx.clk_buf) i(vsupply)
+tran 2p $&stop_time
+meas tran supply_current avg i(vsupply) from=$&from_time to=$&stop_time
+let power = -supply_current*supply*1000
+echo "power_mw = $&power"
+wrdata channel_prbs.dat v(dout) v(xrx.q) v(xrx.clk_buf)
+.endc
+
+.end
