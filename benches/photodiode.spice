@@ -14,7 +14,7 @@
 .param fcarrier     = 2.21e9
 
 gcarrier  0 carrier light 0   1
-rcarrier  carrier 0           1
+rcarrier  carrier 0           1 noisy=0
 ccarrier  carrier 0           {1/(6.283185*fcarrier)}
 gphoto    junction anode carrier 0 {responsivity}
 
