@@ -13,6 +13,9 @@
 .param responsivity = 0.56
 .param fcarrier     = 2.21e9
 
+* rcarrier is a filter element, so it is made silent. Left noisy it would add
+* about 3 uA rms that no diode has.
+
 gcarrier  0 carrier light 0   1
 rcarrier  carrier 0           1 noisy=0
 ccarrier  carrier 0           {1/(6.283185*fcarrier)}

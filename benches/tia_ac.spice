@@ -74,14 +74,9 @@ set zt_ohm   = $&zt_ohm
 * Input-referred noise
 * ------------------------------------------------------------------------------
 * Output noise of v(tiap, tian) integrated over 1 MHz to 1.2 GHz, referred by
-* the midband transimpedance. The 1 Ohm resistor of the photodiode's carrier
-* response is a filter element with no physical noise, so it is made silent.
-* Left noisy it adds about 3 uA rms that no diode has. Dark current, shunt and
-* series resistance keep their noise.
+* the midband transimpedance.
 
 delete all
-alter @r.xdiodep.rcarrier[noisy] = 0
-alter @r.xdioden.rcarrier[noisy] = 0
 noise v(tiap, tian) vlightp dec 50 1e6 1.2e9
 setplot noise2
 let noise_ua = onoise_total / $zt_ohm * 1e6
