@@ -63,6 +63,7 @@ ac dec 100 1e6 20e9
 let zt       = (v(tiap) - v(tian)) / (2 * 0.56)
 let zt_level = db(zt)
 meas ac zt_db find zt_level at=10e6
+wrdata tia_ac_zt.dat zt_level
 let edge     = zt_db - 3
 meas ac bw_hz when zt_level=edge fall=1
 let bw_mhz   = bw_hz / 1e6
