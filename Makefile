@@ -7,9 +7,9 @@ SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS   := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG     := signoff/brurx.toml
 
-.PHONY: all netlists unit signoff test channel pending clean
+.PHONY: all netlists unit signoff test channel pending plots clean
 
-all: netlists
+all: netlists build/selftest/brurx_selftest.vvp
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -26,6 +26,15 @@ build/netlist/%.spice: schematics/%.sch
 	@test -s $@
 
 .NOTPARALLEL: netlists
+
+# ------------------------------------------------------------------------------
+# Self-test logic
+# ------------------------------------------------------------------------------
+# The selftest deck runs this through d_cosim and Icarus.
+
+build/selftest/brurx_selftest.vvp: rtl/brurx_selftest.sv
+	@mkdir -p build/selftest
+	iverilog -g2012 -Wall -o $@ $<
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -47,3 +56,18 @@ pending:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# PLOT_PYTHON must have matplotlib, which only the plots need.
+
+PLOT_PYTHON ?= python3
+CORNERS     := tt ss_hot ss_cold ff_cold
+
+plots: all
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) tia_ac --corner $$corner --out build/plots/tia_ac_$$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) channel_prbs --corner tt --out build/plots/channel
+	$(PLOT_PYTHON) doc/plots.py build/plots doc

@@ -55,12 +55,13 @@ cdout     dout 0 10f
 .csparam supply     = {vdd}
 
 .control
-save v(dout) v(xrx.q) v(xrx.clk_buf) i(vsupply)
+save v(dout) v(xrx.q) v(xrx.clk_buf) v(xrx.lap) v(xrx.lan) i(vsupply)
 tran 2p $&stop_time
 meas tran supply_current avg i(vsupply) from=$&from_time to=$&stop_time
 let power = -supply_current*supply*1000
 echo "power_mw = $&power"
 wrdata channel_prbs.dat v(dout) v(xrx.q) v(xrx.clk_buf)
+wrdata channel_prbs_la.dat v(xrx.lap)-v(xrx.lan)
 .endc
 
 .end

@@ -71,8 +71,11 @@ module brurx_selftest (
     // dead generator, which must never pass.
 
     logic [MAX_LATENCY:1] sent;
+    logic [MAX_LATENCY:1] sent_next;
     logic [2:0]           tx_run;
     logic                 generator_stuck;
+
+    assign sent_next = {sent[MAX_LATENCY-1:1], tx_bit};
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -80,7 +83,7 @@ module brurx_selftest (
             tx_run          <= '0;
             generator_stuck <= 1'b0;
         end else begin
-            sent <= {sent[MAX_LATENCY-1:1], tx_bit};
+            sent <= sent_next;
             if (tx_bit != sent[1])
                 tx_run <= '0;
             else if (tx_run != 3'(LONGEST_RUN))
@@ -93,21 +96,27 @@ module brurx_selftest (
     // Latency search
     // --------------------------------------------------------------------------
     // Each latency counts its run of received bits equal to the delayed sent
-    // bits. The === compare makes an unknown rx_bit a mismatch.
+    // bits. The === compare makes an unknown rx_bit a mismatch. The full runs
+    // are registered twice, as matched and then as lock_ready and lock_latency,
+    // so the run compares and the choice of latency each take a cycle of their
+    // own at 800 MHz. The lock then comes one cycle after the 16th match.
 
-    phase_t     phase;
-    logic [4:0] hold_count;
-    logic [6:0] search_count;
-    logic [4:0] match_run [1:MAX_LATENCY];
-    logic [2:0] latency;
-    logic       found;
-    logic [2:0] found_latency;
+    phase_t               phase;
+    logic [4:0]           hold_count;
+    logic [6:0]           search_count;
+    logic [4:0]           match_run [1:MAX_LATENCY];
+    logic [MAX_LATENCY:1] matched;
+    logic [2:0]           latency;
+    logic                 found;
+    logic [2:0]           found_latency;
+    logic                 lock_ready;
+    logic [2:0]           lock_latency;
 
     always_comb begin
         found         = 1'b0;
         found_latency = 3'd1;
         for (int k = MAX_LATENCY; k >= 1; k--)
-            if (match_run[k] == 5'(LOCK_MATCHES)) begin
+            if (matched[k]) begin
                 found         = 1'b1;
                 found_latency = 3'(k);
             end
@@ -117,12 +126,20 @@ module brurx_selftest (
         if (!reset_n) begin
             for (int k = 1; k <= MAX_LATENCY; k++)
                 match_run[k] <= '0;
+            matched      <= '0;
+            lock_ready   <= 1'b0;
+            lock_latency <= 3'd1;
         end else begin
+            lock_ready   <= found;
+            lock_latency <= found_latency;
             for (int k = 1; k <= MAX_LATENCY; k++)
-                if (phase != SEARCH || rx_bit !== sent[k])
+                if (phase != SEARCH || rx_bit !== sent[k]) begin
                     match_run[k] <= '0;
-                else if (match_run[k] != 5'(LOCK_MATCHES))
+                    matched[k]   <= 1'b0;
+                end else if (!matched[k]) begin
                     match_run[k] <= match_run[k] + 5'd1;
+                    matched[k]   <= match_run[k] == 5'(LOCK_MATCHES - 1);
+                end
         end
 
     // --------------------------------------------------------------------------
@@ -148,9 +165,9 @@ module brurx_selftest (
                 end
                 SEARCH: begin
                     search_count <= search_count + 7'd1;
-                    if (found) begin
+                    if (lock_ready) begin
                         phase   <= LOCKED;
-                        latency <= found_latency;
+                        latency <= lock_latency;
                     end else if (search_count == 7'(SEARCH_LIMIT - 1)) begin
                         phase <= NO_LOCK;
                     end
@@ -163,37 +180,68 @@ module brurx_selftest (
     // Checker
     // --------------------------------------------------------------------------
     // The error bit is registered ahead of the counter to keep the compare and
-    // the 8-bit increment in separate cycles.
+    // the 8-bit increment in separate cycles. expected is registered from the
+    // sent bits one cycle on, which keeps the latency mux out of the compare
+    // and the ones count. It holds sent[latency] in every cycle but the first
+    // after the lock, which checking leaves out. window_full is registered
+    // with the count and equals compared == PATTERN_BITS, and error_full
+    // equals error_count == 255, which keeps the compares out of the enables.
+    // counting and error_step are the registered enables of the two counts.
+    // They equal checking && !window_full and error_bit && !error_full, so
+    // each fanout starts at a flop.
 
     logic       expected;
+    logic       checking;
+    logic       counting;
+    logic       window_full;
     logic       error_bit;
     logic [6:0] compared;
     logic [6:0] ones;
     logic [7:0] error_count;
+    logic       error_full;
+    logic       error_step;
 
-    assign expected = sent[latency];
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            expected <= 1'b0;
+            checking <= 1'b0;
+            counting <= 1'b0;
+        end else begin
+            expected <= sent_next[latency];
+            checking <= phase == LOCKED;
+            counting <= phase == LOCKED && !window_full && !(counting && compared == 7'(PATTERN_BITS - 1));
+        end
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             error_bit   <= 1'b0;
             compared    <= '0;
+            window_full <= 1'b0;
             ones        <= '0;
             error_count <= '0;
+            error_full  <= 1'b0;
+            error_step  <= 1'b0;
             test_pass   <= 1'b0;
         end else begin
-            error_bit <= phase == LOCKED && rx_bit !== expected;
+            error_bit  <= checking && rx_bit !== expected;
+            error_step <= checking && rx_bit !== expected && phase != NO_LOCK && !error_full
+                          && !(error_step && error_count == 8'hFE);
 
-            if (phase == LOCKED && compared != 7'(PATTERN_BITS)) begin
-                compared <= compared + 7'd1;
-                ones     <= ones + 7'(expected);
+            if (counting) begin
+                compared    <= compared + 7'd1;
+                window_full <= compared == 7'(PATTERN_BITS - 1);
+                ones        <= ones + 7'(expected);
             end
 
-            if (phase == NO_LOCK)
+            if (phase == NO_LOCK) begin
                 error_count <= 8'hFF;
-            else if (error_bit && error_count != 8'hFF)
+                error_full  <= 1'b1;
+            end else if (error_step) begin
                 error_count <= error_count + 8'd1;
+                error_full  <= error_count == 8'hFE;
+            end
 
-            test_pass <= phase == LOCKED && compared == 7'(PATTERN_BITS) && ones == 7'(PATTERN_ONES)
+            test_pass <= checking && window_full && ones == 7'(PATTERN_ONES)
                          && error_count == '0 && !error_bit;
         end
 

@@ -1,0 +1,101 @@
+# ==============================================================================
+# selftest.py                 sampling position inside the injected data eye
+# ==============================================================================
+
+import os
+import pathlib
+import statistics
+import sys
+
+from benches.channel_prbs import MeasureError, crossings, read_wrdata
+
+# ------------------------------------------------------------------------------
+# Limits of the measurement
+# ------------------------------------------------------------------------------
+# PRBS7 holds a level for at most 7 bits, so a longer gap in the injected data
+# means the generator has not started yet.
+
+LONGEST_RUN     = 7.5
+LEAST_CROSSINGS = 32
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def running_from(changes, unit_interval):
+    """Time of the first change of the injected data after its last gap of more than 7 bits."""
+    if len(changes) < 2:
+        raise MeasureError("the injected data never toggled")
+    start = changes[0]
+    for earlier, later in zip(changes, changes[1:]):
+        if later - earlier > LONGEST_RUN * unit_interval:
+            start = later
+    return start
+
+
+def sample_position(time, difference, clock, data, vdd):
+    """Least distance, in UI, from a slicer clock edge to a crossing of its differential input."""
+    edges = crossings(time, clock, vdd / 2, +1)
+    if len(edges) < 3:
+        raise MeasureError("fewer than three clock edges")
+    unit_interval = statistics.median(later - earlier for earlier, later in zip(edges, edges[1:]))
+    start = running_from(crossings(time, data, vdd / 2, 0), unit_interval)
+    inside = [moment for moment in crossings(time, difference, 0.0, 0) if start <= moment and edges[0] <= moment <= edges[-1]]
+    if len(inside) < LEAST_CROSSINGS:
+        raise MeasureError(f"{len(inside)} crossings of the slicer input while the data ran, expected {LEAST_CROSSINGS} or more")
+    worst = None
+    for moment in inside:
+        nearest = min(abs(moment - edge) for edge in edges)
+        worst = nearest if worst is None else min(worst, nearest)
+    return worst / unit_interval
+
+
+def port_delays(time, bench_clock, clock, dout, vdd):
+    """Delay of the clock buffer, and least and most delay from the channel's clock pin to a change of dout, in ns."""
+    pins = crossings(time, bench_clock, vdd / 2, +1)
+    buffered = crossings(time, clock, vdd / 2, +1)
+    changes = crossings(time, dout, vdd / 2, 0)
+    if len(pins) < 3 or len(buffered) < 3:
+        raise MeasureError("fewer than three clock edges")
+    buffer_delays = []
+    for edge in buffered:
+        before = [pin for pin in pins if pin <= edge]
+        if before:
+            buffer_delays.append(edge - before[-1])
+    delays = []
+    for change in changes:
+        before = [pin for pin in pins if pin <= change]
+        if before:
+            delays.append(change - before[-1])
+    if len(delays) < LEAST_CROSSINGS:
+        raise MeasureError(f"{len(delays)} changes of dout after a clock edge, expected {LEAST_CROSSINGS} or more")
+    return statistics.median(buffer_delays) * 1e9, min(delays) * 1e9, max(delays) * 1e9
+
+
+def figures(path, vdd):
+    time, waves = read_wrdata(path, ["lap", "lan", "clock", "data", "bench_clock", "dout"])
+    difference = [positive - negative for positive, negative in zip(waves["lap"], waves["lan"])]
+    buffer_ns, dout_min_ns, dout_max_ns = port_delays(time, waves["bench_clock"], waves["clock"], waves["dout"], vdd)
+    return {
+        "sample_ui":       sample_position(time, difference, waves["clock"], waves["data"], vdd),
+        "clock_buffer_ns": buffer_ns,
+        "dout_min_ns":     dout_min_ns,
+        "dout_max_ns":     dout_max_ns,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    for name, value in figures(pathlib.Path(folder) / "selftest.dat", float(vdd)).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"selftest: {error}")
