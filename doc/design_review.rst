@@ -47,8 +47,8 @@ covers it. The last column says plainly whether that test exists yet.
      - The SR latch holds its decision for a full cycle and a kit flop
        retimes it on the next rising edge.
      - channel_prbs prints setup_margin_ns and hold_margin_ns at every corner
-       of its rows. They exist. The flow rows with port budgets measured on
-       transistors do not exist yet.
+       of its rows, and the flow rows use rx_bit and tx_bit budgets measured
+       by the selftest bench at ss_cold and ff_cold. They exist.
    * - 4
      - Entering test mode. The first comparisons hold decisions made before
        the injected current arrived, and a sink switched on late dips nbias.
@@ -67,8 +67,9 @@ covers it. The last column says plainly whether that test exists yet.
        brurx_rx by a kit flop, and a checker that locks to the latency (1 to
        6 cycles) at which 16 bits match.
      - Logic bench cases at latencies 1 to 6 and the selftest run at every
-       corner exist. The run with bridge delays of 0.1 ns and 0.85 ns does
-       not exist yet.
+       corner exist. selftest also prints sample_ui, which misses its 0.3 UI
+       budget at ss_hot and ss_cold. The run with bridge delays of 0.1 ns and
+       0.85 ns does not exist yet.
    * - 6
      - The self-test passes a dead channel. A zero seed or a split reset
        release locks the generator at zero, and an unknown dout compares as
@@ -90,7 +91,7 @@ covers it. The last column says plainly whether that test exists yet.
        counter's top bit misses setup by 0.14 ns.
      - moderate
      - The error bit is registered before the counter.
-     - Row flow_setup. The flow does not exist yet.
+     - Row flow_setup exists and is not met yet (signoff/pending).
    * - 9
      - CI time. Thirty offset samples as full-chain transients take two
        thirds of the CI budget.

@@ -48,3 +48,89 @@ The start-up measure now takes the mean of each clock period.
 
 ngspice stopped the .noise analysis with "no data saved" after a save list of
 the AC analysis. The tia_ac deck runs `delete all` before the noise analysis.
+
+2 Decision and test current
+===========================
+
+2.1 Slicer that repeated its decision
+-------------------------------------
+
+With the NAND SR latch straight on the latch nodes, a 10 mV input kept giving
+the previous answer. The NAND input capacitance depends on the latch state,
+because the source of its series NMOS is either grounded or floating, so the
+two latch nodes carried unequal loads into each decision. Two inverters now
+sit on each latch node, so both nodes see the same load in reset.
+
+2.2 Latch nodes not reset in time
+---------------------------------
+
+At ss_hot, reset switches of 0.5 um left the two latch nodes 0.1 V to 0.15 V
+apart at the next edge, and 10 mV decisions went wrong. The reset switches
+are now 1.5 um wide.
+
+2.3 Slicer offset
+-----------------
+
+The first cut had 11 mV of offset sigma at the slicer input (0.20 uA at the
+channel input), mostly from latch NMOS of 2 um / 0.13 um. The latch NMOS now
+have L = 0.25 um and the input pair is 8 um / 0.25 um, which gives about
+7.5 mV (0.14 uA). This was a hand run with an ideal gain stage ahead of the
+slicer and 12 seeds, outside signoff.
+
+2.4 Injector current low at ss_cold
+-----------------------------------
+
+With 1 um switches the injector gave 14.74 uA pp at ss_cold, because its sink
+drain sat 0.1 V below the TIA input. The switches are now 2 um wide and the
+sink 1.58 um, which places the corners between 14.80 and 17.14 uA.
+
+2.5 Slicer settling at ss_hot
+-----------------------------
+
+The SR latch output settles 531 ps after the clock edge at ss_hot, against a
+budget of 450 ps. Each rising edge pulls the slicer input common mode down by
+about 0.2 V through the output resistance of the LA, and regeneration is slow
+at 1.08 V and 125 C. Wider tail, wider latch, unskewed buffers and larger
+gates each came within about 10 ps of the present design. The dout flop still
+has 0.61 ns of setup margin at ss_hot, so the miss costs no error. It stays
+open.
+
+3 Self-test logic
+=================
+
+3.1 Lock path
+-------------
+
+The first flow run gave -0.47 ns of setup slack on the path from the match
+counters through the lock choice to the latency register. Each "16 matches"
+flag is now registered, and then the lock choice, so the lock comes one
+cycle later.
+
+3.2 Latency multiplexer
+-----------------------
+
+The path from the latency multiplexer into the ones count and the error
+compare missed by 0.43 ns. The expected bit is now registered one cycle
+ahead, and the first cycle after lock is not compared.
+
+3.3 Counter enables
+-------------------
+
+The enables of the window count and the error counter missed by 0.14 ns to
+0.24 ns. They now come from registered "full" flags. With these changes the
+worst setup slack is -0.143 ns at the slow corner with the 5 % derate, spread
+over the search counter, the ones count, the reseed of the generator and the
+match counts behind the rx_bit port budget. Shift-register counts gave
+-0.158 ns and were taken out again. flow_setup stays open.
+
+4 Test loop
+===========
+
+4.1 Sample position at the slow corners
+---------------------------------------
+
+The selftest run places the slicer's sampling edge 0.236 UI inside the open
+window of the injected data at ss_hot and 0.099 UI at ss_cold, against a
+budget of 0.3 UI. The injector, TIA and LA together delay the injected data
+by about 0.65 UI at ss_cold. The self-test still passes with no error at
+every corner. No fix has been tried yet.
