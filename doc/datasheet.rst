@@ -1,0 +1,246 @@
+.. =============================================================================
+.. datasheet.rst                      brurx receiver channel datasheet
+.. =============================================================================
+
+===============================================
+brurx Dual-Rail Optical Receiver Channel
+===============================================
+
+1 Description
+=============
+
+brurx is one channel of a dual-rail optical receiver in IHP SG13G2 at 1.2 V.
+Two photodiodes lit by complementary beams drive a pseudo-differential pair of
+shunt-feedback inverter TIAs. Because the decision follows the difference of
+the two photocurrents, background light common to both rails cancels. A pair
+of NMOS sinks of about 50 uA draws the same current from both TIA inputs and
+lifts the TIA output common mode by about 0.2 V, so the first LA stage keeps
+its tail in saturation at 1.08 V and -40 C. A dc-coupled two-stage LA drives a
+StrongARM latch that resolves on the rising edge of the buffered clock. A
+NAND SR latch holds the decision for a full cycle and a kit flop retimes it on
+the next rising edge.
+
+In test mode a mirrored current of 8 uA is steered to one TIA input or the
+other by the retimed PRBS7 bit of the self-test logic, and the checker counts
+the errors of the retimed decisions. Outside test mode the same sink is
+steered to a dump at vdd, so the bias sees no step when the test starts.
+
+2 Ports
+=======
+
+The channel top, brurx_rx, has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - inp, inn
+     - analog in
+     - photodiode cathodes of rail p and rail n
+   * - clk
+     - in
+     - bench clock, 800 MHz, rising edge samples
+   * - iref
+     - analog in
+     - reference current of 20 uA from vdd
+   * - test_en
+     - in
+     - high selects the injected test current
+   * - tx_bit
+     - in
+     - PRBS7 bit from the self-test logic, retimed inside
+   * - dout
+     - out
+     - retimed decision, high when rail p carries more light
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+
+The self-test logic, brurx_selftest, has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - the channel's clock
+   * - rst_n
+     - in
+     - asynchronous reset, released through two flops
+   * - test_en
+     - in
+     - low holds the logic in reset
+   * - rx_bit
+     - in
+     - dout of the channel
+   * - tx_bit
+     - out
+     - PRBS7 x^7 + x^6 + 1 from seed 1111111
+   * - test_pass
+     - out
+     - high after 127 compared bits with no error and 64 ones
+   * - test_errors[7:0]
+     - out
+     - saturating error count, 255 when no latency locks
+
+3 Blocks
+========
+
+The main devices and their operating points at typical are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Operating point
+   * - tia
+     - inverter of 12 um / 0.13 um NMOS and 36 um / 0.13 um PMOS, rppd Rf of
+       4.0 kOhm, sink of 10 um / 1 um
+     - 0.39 mA in the inverter, 50 uA in the sink
+   * - la
+     - stage 1 pair 50 um / 0.35 um with 850 Ohm loads, stage 2 pair
+       28 um / 0.25 um with 2.7 kOhm loads
+     - tails of 600 uA and 300 uA
+   * - slicer
+     - StrongARM latch with an 8 um / 0.25 um input pair, NAND SR latch
+     - dynamic
+   * - injector
+     - sink of 1.58 um / 1 um, three steering switches of 2 um / 0.13 um
+     - 8 uA
+   * - bias
+     - diode of 4 um / 1 um, 5.2 kOhm rppd filter on nbias
+     - 20 uA
+
+4 Performance
+=============
+
+Every figure below comes from the schematic with estimated wire loads, run by
+`signoff run signoff/brurx.toml`. No layout has been drawn yet. The corners
+are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and
+ff_cold (1.32 V, -40 C), and the table gives the worst corner of each row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+   * - PRBS7 errors, 20 uA pp, background 0 to 20 uA
+     - 0 bits
+     - 0 bits
+     - tt
+   * - PRBS7 errors, 20 uA pp, 10 uA background
+     - 0 bits
+     - 0 bits
+     - every corner
+   * - PRBS7 errors, 8 uA pp
+     - 0 bits
+     - 0 bits
+     - tt
+   * - supply power
+     - 8 mW
+     - 2.28 mW
+     - tt
+   * - differential transimpedance
+     - 68 dBOhm
+     - 70.2 dBOhm
+     - ff_cold
+   * - -3 dB bandwidth
+     - 500 MHz
+     - 637 MHz
+     - ss_cold
+   * - input noise, 1 MHz to 1.2 GHz (estimate from .noise)
+     - 0.8 uA
+     - 0.179 uA
+     - ss_hot
+   * - TIA loop phase margin
+     - 45 deg
+     - 65.8 deg
+     - ss_cold
+   * - start-up after the supply ramp
+     - 100 ns
+     - 80 ns
+     - ss_hot
+   * - offset sigma, 30 samples
+     - 2.5 uA
+     - 2.03 uA
+     - tt
+   * - self-test pass, diodes dark
+     - 1
+     - 1
+     - every corner
+   * - self-test errors
+     - 0 bits
+     - 0 bits
+     - every corner
+   * - injected test current (stretch)
+     - 14.4 to 17.6 uA
+     - 14.80 uA
+     - ss_cold
+
+The project adds its own rows for the design targets of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+   * - LA stage-1 tail Vds - Vdsat, dark
+     - 50 mV
+     - 82.8 mV
+     - ss_cold
+   * - LA stage-2 tail Vds - Vdsat, dark
+     - 100 mV
+     - 115.8 mV
+     - ss_hot
+   * - SR latch settled after the edge
+     - 450 ps
+     - 531 ps, not met
+     - ss_hot
+   * - SR latch still after the edge
+     - 100 ps
+     - 119 ps
+     - ff_cold
+   * - sample position in the injected data
+     - 0.3 UI
+     - 0.099 UI, not met
+     - ss_cold
+
+The curve below shows the differential transimpedance at the four corners,
+from `make plots`.
+
+.. image:: tia_zt.png
+
+The eye below shows the LA output at 8 uA pp and 10 uA of background at
+typical, from the channel_prbs run of `make plots`.
+
+.. image:: la_eye.png
+
+5 Self-test
+===========
+
+After test_en rises and rst_n is released through two flops, the checker
+waits 16 cycles and then locks to the loop latency of 1 to 6 cycles at which
+16 received bits match the delayed generator sequence. A stuck or inverted
+channel never locks and reads 255. Each compare uses ===, so an unknown bit
+counts as an error. The error bit is registered before the 8-bit counter.
+test_pass rises only after 127 bits have been compared since lock with no
+error and 64 ones in the reference window. The lock and the first compare
+each come one cycle later than the plan gives, because the match flags and
+the expected bit are registered for timing.
+
+6 Open items
+============
+
+The rows and parts not met or not built yet are listed in signoff/pending,
+which CI prints. The channel model, the drawn afe core with its extraction,
+and the logic's setup slack at the slow corner are the largest of them.
