@@ -6,69 +6,25 @@ import os
 import pathlib
 import sys
 
+from benches.waveform import MeasureError, crossings, read_wrdata, value_at
+
 NODES         = ["tiap", "tian", "nbias"]
 BAND          = 5e-3
 FINAL_WINDOWS = 8
 
 
-class MeasureError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Waveforms
-# ------------------------------------------------------------------------------
-
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file: time, then one column a vector."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    time, columns = [], [[] for _ in names]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        time.append(values[0])
-        for column, value in zip(columns, values[1::2]):
-            column.append(value)
-    if len(time) < 2:
-        raise MeasureError(f"{path} holds no waveform")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return time, dict(zip(names, columns))
-
-
 def rising_edges(time, values):
     """Times at which values rise through the middle of their range."""
-    level = (min(values) + max(values)) / 2
-    edges = []
-    for index in range(1, len(time)):
-        before, after = values[index - 1] - level, values[index] - level
-        if before < 0 <= after:
-            share = before / (before - after)
-            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return edges
+    return crossings(time, values, (min(values) + max(values)) / 2, +1)
 
 
 def window_mean(time, values, start, stop):
     """Mean of a piecewise-linear waveform over [start, stop]."""
     def at(moment):
-        low, high = 0, len(time) - 1
-        while high - low > 1:
-            middle = (low + high) // 2
-            if time[middle] <= moment:
-                low = middle
-            else:
-                high = middle
-        share = (moment - time[low]) / (time[high] - time[low])
-        return values[low] + share * (values[high] - values[low])
+        value = value_at(time, values, moment)
+        if value is None:
+            raise MeasureError(f"{moment:g} s lies outside the waveform")
+        return value
 
     points = [(start, at(start))]
     points += [(t, v) for t, v in zip(time, values) if start < t < stop]
