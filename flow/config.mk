@@ -14,11 +14,13 @@ export SYNTH_HDL_FRONTEND = slang
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
-# The stock flow repairs one corner unless both are named.
+# The stock flow repairs one corner unless both are named. Setup is repaired
+# to a margin, because repair stops at zero slack on its estimated wires.
 
-export CORNERS           = slow fast
-export HOLD_SLACK_MARGIN = 0.05
-export TNS_END_PERCENT   = 100
+export CORNERS            = slow fast
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT    = 100
 
 # ------------------------------------------------------------------------------
 # Floorplan and placement

@@ -26,8 +26,8 @@ module brurx_selftest (
     // --------------------------------------------------------------------------
     // Counter states
     // --------------------------------------------------------------------------
-    // The window counters run as LFSRs, which step with one gate and carry no
-    // chain through the cycle. A count is read by comparing the state against
+    // The phase timer and the window counts run as LFSRs, which step with one
+    // or two gates and carry no chain through the cycle. A count is read by comparing the state against
     // the state that many steps from the start, worked out here.
 
     localparam logic [6:0] COUNT_START = 7'b1111111;
@@ -80,14 +80,21 @@ module brurx_selftest (
     // Generator
     // --------------------------------------------------------------------------
     // x^7 + x^6 + 1. A zero state can only come from an upset, and would send
-    // zeros for ever, so it is reseeded on the next edge.
+    // zeros for ever, so it is reseeded. The zero state is registered first
+    // as prbs_zero, which keeps the 7-bit compare and the reseed in separate
+    // cycles, so the generator sends one more zero before the seed.
 
     logic [6:0] prbs;
+    logic       prbs_zero;
 
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)         prbs <= SEED;
-        else if (prbs == '0)  prbs <= SEED;
-        else                  prbs <= {prbs[5:0], prbs[6] ^ prbs[5]};
+        if (!reset_n) begin
+            prbs      <= SEED;
+            prbs_zero <= 1'b0;
+        end else begin
+            prbs      <= prbs_zero ? SEED : {prbs[5:0], prbs[6] ^ prbs[5]};
+            prbs_zero <= prbs == '0 && !prbs_zero;
+        end
 
     assign tx_bit = prbs[6];
 
@@ -167,38 +174,39 @@ module brurx_selftest (
     // --------------------------------------------------------------------------
     // Each latency counts its run of received bits equal to the delayed sent
     // bits. The full runs are registered twice, as matched and then as
-    // lock_ready and lock_latency, so the run compares and the choice of
-    // latency each take a cycle of their own at 800 MHz. The lock then comes
-    // one cycle after the 16th match.
+    // lock_ready, lock_latency and shorter_matched, so the run compares and
+    // the choice of latency each take a cycle of their own at 800 MHz. The
+    // lock then comes one cycle after the 16th match, and takes the shortest
+    // latency that matched.
 
     logic [3:0]           match_run [1:MAX_LATENCY];
     logic [MAX_LATENCY:1] agree;
     logic [MAX_LATENCY:1] matched;
-    logic [MAX_LATENCY:1] first_matched;
+    logic [MAX_LATENCY:1] shorter;
     logic                 lock_ready;
     logic [MAX_LATENCY:1] lock_latency;
+    logic [MAX_LATENCY:1] shorter_matched;
     logic                 searching;
 
     always_comb begin
-        logic shorter;
-        shorter = 1'b0;
-        for (int k = 1; k <= MAX_LATENCY; k++) begin
-            agree[k]         = searching && rx_agrees[k];
-            first_matched[k] = matched[k] && !shorter;
-            shorter          = shorter || matched[k];
-        end
+        agree      = {MAX_LATENCY{searching}} & rx_agrees;
+        shorter[1] = 1'b0;
+        for (int k = 2; k <= MAX_LATENCY; k++)
+            shorter[k] = shorter[k - 1] || matched[k - 1];
     end
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             for (int k = 1; k <= MAX_LATENCY; k++)
                 match_run[k] <= '0;
-            matched      <= '0;
-            lock_ready   <= 1'b0;
-            lock_latency <= '0;
+            matched         <= '0;
+            lock_ready      <= 1'b0;
+            lock_latency    <= '0;
+            shorter_matched <= '0;
         end else begin
-            lock_ready   <= |matched;
-            lock_latency <= first_matched;
+            lock_ready      <= |matched;
+            lock_latency    <= matched;
+            shorter_matched <= shorter;
             for (int k = 1; k <= MAX_LATENCY; k++)
                 if (!agree[k]) begin
                     match_run[k] <= '0;
@@ -237,7 +245,7 @@ module brurx_selftest (
             locked    <= !generator_stuck && (locked || lock_now);
             no_lock   <= generator_stuck || no_lock || searching && !lock_ready && search_end;
             if (lock_now)
-                latency <= lock_latency;
+                latency <= lock_latency & ~shorter_matched;
         end
 
     // --------------------------------------------------------------------------
@@ -314,8 +322,9 @@ module brurx_selftest (
     // while the count has room. The count steps in three parts, bits 2:0,
     // 5:3 and 7:6, each on the registered all-ones flags of the parts below,
     // so no carry runs from one part into the next in a cycle. low_full,
-    // middle_full, error_last and error_full always equal the compares in
-    // their comments.
+    // middle_full, error_last and error_full equal the compares in their
+    // comments until no_lock, which holds the count at 255 and stops
+    // error_step for good.
 
     logic [7:0] error_count;
     logic       error_step;
@@ -339,19 +348,18 @@ module brurx_selftest (
 
             if (no_lock) begin
                 error_count <= 8'hFF;
-                low_full    <= 1'b1;
-                middle_full <= 1'b1;
-                error_last  <= 1'b0;
-                error_full  <= 1'b1;
             end else if (error_step) begin
                 error_count[2:0] <= error_count[2:0] + 3'd1;
-                low_full         <= error_count[2:0] == 3'd6;
-                if (low_full) begin
+                if (low_full)
                     error_count[5:3] <= error_count[5:3] + 3'd1;
-                    middle_full      <= error_count[5:3] == 3'd6;
-                    if (middle_full)
-                        error_count[7:6] <= error_count[7:6] + 2'd1;
-                end
+                if (low_full && middle_full)
+                    error_count[7:6] <= error_count[7:6] + 2'd1;
+            end
+
+            if (error_step) begin
+                low_full <= error_count[2:0] == 3'd6;
+                if (low_full)
+                    middle_full <= error_count[5:3] == 3'd6;
                 // error_count == 253
                 error_last <= middle_full && error_count[7:6] == 2'b11 && error_count[2:0] == 3'b101;
                 error_full <= error_last;
