@@ -234,13 +234,15 @@ waits 16 cycles and then locks to the loop latency of 1 to 6 cycles at which
 channel never locks and reads 255. Each compare uses ===, so an unknown bit
 counts as an error. The error bit is registered before the 8-bit counter.
 test_pass rises only after 127 bits have been compared since lock with no
-error and 64 ones in the reference window. The lock and the first compare
-each come one cycle later than the plan gives, because the match flags and
-the expected bit are registered for timing.
+error and 64 ones in the reference window. The received bit, the match flags
+and the expected bit are registered for timing at 800 MHz on the slow cells,
+so the lock and the first compare come a few cycles later than the plan
+gives. The counts of the windows are LFSR counts, and test_errors is an 8-bit
+binary count.
 
 6 Open items
 ============
 
 The rows and parts not met or not built yet are listed in signoff/pending,
-which CI prints. The channel model, the drawn afe core with its extraction,
-and the logic's setup slack at the slow corner are the largest of them.
+which CI prints. The channel model and the drawn afe core with its extraction
+are the largest of them.

@@ -90,8 +90,10 @@ covers it. The last column says plainly whether that test exists yet.
      - Self-test logic at 800 MHz on the slow cells with the 5 % derate. The
        counter's top bit misses setup by 0.14 ns.
      - moderate
-     - The error bit is registered before the counter.
-     - Row flow_setup exists and is not met yet (signoff/pending).
+     - The error bit is registered before the counter. The received bit and
+       the match flags are registered too, and the window counts are LFSR
+       counts.
+     - Row flow_setup exists and is met.
    * - 9
      - CI time. Thirty offset samples as full-chain transients take two
        thirds of the CI budget.

@@ -118,10 +118,45 @@ ahead, and the first cycle after lock is not compared.
 
 The enables of the window count and the error counter missed by 0.14 ns to
 0.24 ns. They now come from registered "full" flags. With these changes the
-worst setup slack is -0.143 ns at the slow corner with the 5 % derate, spread
-over the search counter, the ones count, the reseed of the generator and the
-match counts behind the rx_bit port budget. Shift-register counts gave
--0.158 ns and were taken out again. flow_setup stays open.
+worst setup slack was still -0.143 ns at the slow corner with the 5 % derate,
+spread over the search counter, the ones count, the reseed of the generator
+and the match counts behind the rx_bit port budget. Shift-register counts
+gave -0.158 ns and were taken out again.
+
+3.4 Carry chains in one cycle
+-----------------------------
+
+The search counter, the ones count and the 8-bit error increment each put
+four to five gate levels of 0.2 ns to 0.3 ns into one cycle at the slow
+corner. The search window and the compared and ones counts are now LFSR
+counts with registered terminal flags, and the error count steps in three
+parts on registered all-ones flags of the parts below, so test_errors stays
+an 8-bit binary saturating count.
+
+3.5 Fanout of the received bit
+------------------------------
+
+One received-bit flop fed the compares of all six latencies, and its buffer
+tree added 0.24 ns (-0.043 ns of slack). rx_bit is now compared with each sent
+bit and registered separately for each latency.
+
+3.6 Zero state of the generator
+-------------------------------
+
+Detecting the zero state in the same cycle as the reseed mapped onto slow
+four-input gates around the reset flops (-0.035 ns). The zero state is now
+registered first, so the generator sends one more zero after an upset. An
+upset right after a run of six zeros then reads as a dead generator, which
+fails safe with 255.
+
+3.7 Repair that stops at zero slack
+-----------------------------------
+
+The flow's timing repair stops at zero slack on estimated wires, so routed
+slack landed within 0.05 ns of zero either way on the same logic.
+SETUP_SLACK_MARGIN of 0.1 ns makes it repair further, and the routed worst
+setup slack is now +0.040 ns, on the paths from error_step, which drives
+about 13 loads.
 
 4 Test loop
 ===========
