@@ -46,7 +46,50 @@ The sources are arranged as the following table shows.
 
 ## 2 Results
 
-RESULTS
+Every figure below was printed by `signoff run signoff/brurx.toml` in CI, on
+the schematics with estimated wire loads. No layout is drawn yet, so no
+figure comes from an extracted layout, and the channel model is not built,
+so none comes from the model. The worst corner of each row is given.
+
+| Row | Limit | Worst figure | Where | Run | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors, 20 uA pp, background 0 to 20 uA | 0 bits | 0 bits | tt | channel_prbs | schematic |
+| PRBS7 errors, 20 uA pp, 10 uA background | 0 bits | 0 bits | every corner | channel_prbs | schematic |
+| PRBS7 errors, 8 uA pp, background 0 and 10 uA | 0 bits | 0 bits | tt | channel_prbs | schematic |
+| supply power, 800 Mb/s, 20 uA pp | 8 mW | 2.277 mW | tt | channel_prbs | schematic |
+| TIA differential transimpedance | 68 dBOhm min | 70.221 dBOhm | ff_cold | tia_ac | schematic |
+| TIA -3 dB bandwidth | 500 MHz min | 637.12 MHz | ss_cold | tia_ac | schematic |
+| input noise, 1 MHz to 1.2 GHz (estimate from .noise) | 0.8 uA | 0.17942 uA | ss_hot | tia_ac | schematic |
+| TIA loop phase margin | 45 deg min | 65.79 deg | ss_cold | tia_stb | schematic |
+| start-up after the supply ramp | 100 ns | 80 ns | ss_hot | startup | schematic |
+| offset sigma, 30 samples | 2.5 uA | 2.0324 uA | tt | offset | schematic |
+| self-test pass, diodes dark | 1 min | 1 | every corner | selftest | schematic and RTL |
+| self-test errors, diodes dark | 0 bits | 0 bits | every corner | selftest | schematic and RTL |
+| injected test current (stretch) | 14.4 to 17.6 uA | 14.798 uA | ss_cold | injector | schematic |
+| transimpedance on the model | 68 dBOhm min | not measured | | model | model not built |
+| model against transistors | 1 dB | not measured | | model | model not built |
+| PRBS7 errors at 1.25 Gb/s (stretch) | 0 bits | not measured | | model | model not built |
+| self-test logic bench failures | 0 | 0 | RTL | logic | RTL |
+| unknown outputs after reset | 0 | 0 | RTL | logic | RTL |
+| routing violations | 0 | 0 | flow | flow | routed logic |
+| worst setup slack, 5 % derate | 0 ns min | 0.0401 ns | flow | flow | routed logic |
+| worst hold slack, 5 % derate | 0 ns min | 0.06 ns | flow | flow | routed logic |
+
+The project adds rows of its own for the design targets of the plan. The
+last two are not met and stand in signoff/pending.
+
+| Row | Limit | Worst figure | Where | Run | Source |
+|---|---|---|---|---|---|
+| LA stage-1 tail Vds - Vdsat, dark | 50 mV min | 82.758 mV | ss_cold | la_headroom | schematic |
+| LA stage-2 tail Vds - Vdsat, dark | 100 mV min | 115.81 mV | ss_hot | la_headroom | schematic |
+| SR latch output unchanged after the edge | 100 ps min | 119.35 ps | ff_cold | slicer_timing | schematic |
+| SR latch output settled after the edge | 450 ps | 530.97 ps | ss_hot | slicer_timing | schematic |
+| sample position in the injected data | 0.3 UI min | 0.098543 UI | ss_cold | selftest | schematic and RTL |
+
+channel_prbs also prints the retiming margins of the dout flop against the
+kit's setup of 0.191 ns and hold of 0.0855 ns. The worst setup margin is
+0.612582 ns at ss_hot and the worst hold margin is 0.0463018 ns at ff_cold.
+The planted faults sink_off and zero_seed were both caught in the same run.
 
 ## 3 Use
 
