@@ -86,8 +86,9 @@ last two are not met and stand in signoff/pending.
 | SR latch output settled after the edge | 450 ps | 530.97 ps | ss_hot | slicer_timing | schematic |
 | sample position in the injected data | 0.3 UI min | 0.098543 UI | ss_cold | selftest | schematic and RTL |
 
-channel_prbs also prints the retiming margins of the dout flop against the
-kit's setup of 0.191 ns and hold of 0.0855 ns. The worst setup margin is
+channel_prbs also writes the retiming margins of the dout flop against the
+kit's setup of 0.191 ns and hold of 0.0855 ns into the post log of each run
+folder of the same run. The worst setup margin is
 0.612582 ns at ss_hot and the worst hold margin is 0.0463018 ns at ff_cold.
 The planted faults sink_off and zero_seed were both caught in the same run.
 
