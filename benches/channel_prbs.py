@@ -2,11 +2,9 @@
 # channel_prbs.py                   error count and retiming margins of dout
 # ==============================================================================
 
-import os
-import pathlib
-import sys
 
 from benches import prbs7
+from benches.waveform import MeasureError, crossings, read_wrdata, value_at, run_post
 
 # ------------------------------------------------------------------------------
 # Retiming requirements
@@ -19,9 +17,6 @@ FLOP_HOLD  = 0.0855e-9
 
 LOW_FRACTION  = 0.3
 HIGH_FRACTION = 0.7
-
-
-from benches.waveform import MeasureError, crossings, read_wrdata, value_at
 
 
 # ------------------------------------------------------------------------------
@@ -86,17 +81,5 @@ def figures(path, vdd):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    for name, value in figures(pathlib.Path(folder) / "channel_prbs.dat", float(vdd)).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"channel_prbs: {error}")
+    run_post("channel_prbs", lambda folder, vdd: figures(folder / "channel_prbs.dat", vdd))

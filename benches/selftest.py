@@ -2,12 +2,9 @@
 # selftest.py                 sampling position inside the injected data eye
 # ==============================================================================
 
-import os
-import pathlib
 import statistics
-import sys
 
-from benches.channel_prbs import MeasureError, crossings, read_wrdata
+from benches.waveform import MeasureError, crossings, read_wrdata, run_post
 
 # ------------------------------------------------------------------------------
 # Limits of the measurement
@@ -85,17 +82,5 @@ def figures(path, vdd):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    for name, value in figures(pathlib.Path(folder) / "selftest.dat", float(vdd)).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"selftest: {error}")
+    run_post("selftest", lambda folder, vdd: figures(folder / "selftest.dat", vdd))

@@ -2,12 +2,8 @@
 # slicer_timing.py                 SR latch output settling and stillness
 # ==============================================================================
 
-import os
-import pathlib
-import sys
-
 from benches import prbs7
-from benches.channel_prbs import MeasureError, crossings, read_wrdata, value_at
+from benches.waveform import MeasureError, crossings, read_wrdata, value_at, run_post
 
 # ------------------------------------------------------------------------------
 # Levels
@@ -16,6 +12,8 @@ from benches.channel_prbs import MeasureError, crossings, read_wrdata, value_at
 # while it is inside 10% of its old one.
 
 BAND = 0.1
+
+COMPARED = (prbs7.bit_start(prbs7.PREAMBLE), prbs7.bit_start(prbs7.PREAMBLE + prbs7.COMPARED))
 
 
 def cycle_timing(time, q, edge, next_edge, vdd):
@@ -60,18 +58,5 @@ def figures(path, vdd, start, stop):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    start, stop = prbs7.bit_start(prbs7.PREAMBLE), prbs7.bit_start(prbs7.PREAMBLE + prbs7.COMPARED)
-    for name, value in figures(pathlib.Path(folder) / "slicer_timing.dat", float(vdd), start, stop).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"slicer_timing: {error}")
+    run_post("slicer_timing", lambda folder, vdd: figures(folder / "slicer_timing.dat", vdd, *COMPARED))

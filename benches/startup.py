@@ -2,11 +2,8 @@
 # startup.py                     settling time of the channel after power-up
 # ==============================================================================
 
-import os
-import pathlib
-import sys
 
-from benches.waveform import MeasureError, crossings, read_wrdata, value_at
+from benches.waveform import MeasureError, crossings, read_wrdata, value_at, run_post
 
 NODES         = ["tiap", "tian", "nbias"]
 BAND          = 5e-3
@@ -62,16 +59,5 @@ def figures(path):
     return {"settle_ns": settle * 1e9}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR must be set")
-    for name, value in figures(pathlib.Path(folder) / "startup.dat").items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"startup: {error}")
+    run_post("startup", lambda folder: figures(folder / "startup.dat"), supply=False)

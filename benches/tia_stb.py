@@ -10,16 +10,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches.waveform import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 
 START_HZ    = 1e6
 STOP_HZ     = 1e11
 POINTS      = 40
 SWEEP_LIMIT = 600
-
-
-class MeasureError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,9 @@
 # waveform.py                         ngspice wrdata reader and crossings
 # ==============================================================================
 
+import os
 import pathlib
+import sys
 
 
 class MeasureError(Exception):
@@ -60,3 +62,21 @@ def value_at(time, values, moment):
     span = time[high] - time[low]
     share = (moment - time[low]) / span if span else 0.0
     return values[low] + share * (values[high] - values[low])
+
+
+def run_post(name, figures, supply=True):
+    """Prints the figures of a post script from its run folder, or exits non-zero."""
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR must be set")
+        arguments = [pathlib.Path(folder)]
+        if supply:
+            vdd = os.environ.get("SIGNOFF_VDD")
+            if not vdd:
+                raise MeasureError("SIGNOFF_VDD must be set")
+            arguments.append(float(vdd))
+        for figure, value in figures(*arguments).items():
+            print(f"{figure} = {value:.6g}")
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")

@@ -7,27 +7,11 @@ import tempfile
 import unittest
 
 from benches import prbs7, selftest
+from tests.signals import EDGE, ramp
 
 VDD  = 1.2
 UI   = 1.25e-9
 STEP = 5e-12
-EDGE = 20e-12
-
-
-def ramp(time, events, start_level, low, high):
-    """A waveform with 20 ps edges between low and high at the given (time, bit) events."""
-    level, values = start_level, []
-    pending = sorted(events)
-    for moment in time:
-        while pending and moment >= pending[0][0] + EDGE:
-            level = pending.pop(0)[1]
-        if pending and moment >= pending[0][0]:
-            share = (moment - pending[0][0]) / EDGE
-            bit = level + share * (pending[0][1] - level)
-        else:
-            bit = level
-        values.append(low + bit * (high - low))
-    return values
 
 
 def loop(phase=0.35, phases=None, idle=20, offset=0.1 * UI, wake=(), glitch=(), sign=1, buffer=80e-12, dout_delays=(300e-12,)):

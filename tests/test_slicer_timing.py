@@ -10,28 +10,13 @@ import tempfile
 import unittest
 
 from benches import slicer_timing
-from benches.channel_prbs import MeasureError
+from benches.waveform import MeasureError
+from tests.signals import ramp
 
 VDD   = 1.2
 UI    = 1.25e-9
 STEP  = 2e-12
-RAMP  = 20e-12
 EDGES = 12
-
-
-def ramp(time, events, start_level):
-    """A logic waveform with 20 ps edges at the given (time, level) events."""
-    level, values = start_level, []
-    pending = sorted(events)
-    for moment in time:
-        while pending and moment >= pending[0][0] + RAMP:
-            level = pending.pop(0)[1]
-        if pending and moment >= pending[0][0]:
-            share = (moment - pending[0][0]) / RAMP
-            values.append(level + share * (pending[0][1] - level))
-        else:
-            values.append(level)
-    return [value * VDD for value in values]
 
 
 def waves(delays, inverted=False, toggle=True):
@@ -44,7 +29,7 @@ def waves(delays, inverted=False, toggle=True):
         if toggle:
             level = 1 - level
             q_events.append((edge + delays[index % len(delays)], level))
-    return time, ramp(time, q_events, 0), ramp(time, clock_events, 1 if inverted else 0)
+    return time, ramp(time, q_events, 0, 0.0, VDD), ramp(time, clock_events, 1 if inverted else 0, 0.0, VDD)
 
 
 def write(folder, time, q, clock, garble=False):
