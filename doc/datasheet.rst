@@ -91,7 +91,10 @@ The self-test logic, brurx_selftest, has the ports below.
 3 Blocks
 ========
 
-The main devices and their operating points at typical are listed below.
+The main devices and their currents at typical are listed below. The
+inverter current was read from the operating point of the tia_ac run at tt on
+the schematic, and the other currents are the mirror ratios from the 20 uA
+reference.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +124,9 @@ The main devices and their operating points at typical are listed below.
 =============
 
 Every figure below comes from the schematic with estimated wire loads, run by
-`signoff run signoff/brurx.toml`. No layout has been drawn yet. The corners
+`signoff run signoff/brurx.toml` in CI, from the benches channel_prbs,
+tia_ac, tia_stb, startup, offset, selftest and injector, and from la_headroom
+and slicer_timing for the project rows. No layout has been drawn yet. The corners
 are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and
 ff_cold (1.32 V, -40 C), and the table gives the worst corner of each row.
 

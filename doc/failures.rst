@@ -12,34 +12,39 @@ brurx Design Failures
 1.1 Noise of the photodiode model
 ---------------------------------
 
-The first tia_ac run read 3.24 uA rms of input noise at typical. The 1 Ohm
+The first tia_ac run on the schematic read 3.24 uA rms of input noise at
+typical. The 1 Ohm
 resistor that shapes the carrier response of the photodiode model made
 thermal noise, which the responsivity turned into about 3 uA of false
 photocurrent noise. The resistor is now marked silent, since it is a filter
 element and no part of the diode. Dark current, shunt and series resistance
-keep their noise, and the rppd feedback resistor was seen to make noise by
-reading its contribution (0.138 uA without it, 0.171 uA with it).
+keep their noise. A hand run of a copy of the tia_ac deck with the feedback
+resistor made silent gave 0.138 uA against 0.171 uA with it, so the rppd
+makes noise.
 
 1.2 LA tails in triode
 ----------------------
 
 With input pairs of L = 0.13 um and mirror copies of 5 um and 10 um fingers,
-the stage-1 tail of the LA had -40 mV of Vds - Vdsat at ss_cold. The PSP
-saturation voltage of the tails is 0.15 V cold and 0.24 V hot. The pairs were
+the la_headroom run on the schematic gave -40 mV of Vds - Vdsat on the
+stage-1 tail at ss_cold. The PSP saturation voltage of the tails read in that
+run is 0.15 V cold and 0.24 V hot. The pairs were
 lengthened to 0.35 um and 0.25 um, which lowers their threshold, and the
 stage-1 load drop was set to 0.26 V.
 
 1.3 Mirror copies off ratio
 ---------------------------
 
-Copies of nbias built from 5 um and 10 um fingers drew 23 % to 29 % more
-current than their ratio to the 2 um fingers of the bias diode. Every copy now
+In operating-point hand runs of the schematic, copies of nbias built from
+5 um and 10 um fingers drew 23 % to 29 % more current than their ratio to the
+2 um fingers of the bias diode. Every copy now
 uses 2 um fingers (ng = W / 2 um).
 
 1.4 Start-up measure and clock ripple
 -------------------------------------
 
-A plain band measure on tiap gave 149 ns of settling at ff_cold. The slicer's
+A plain band measure on tiap in the startup run gave 149 ns of settling at
+ff_cold on the schematic. The slicer's
 kick puts about 8 mV pp of ripple on the TIA outputs in every clock period.
 The start-up measure now takes the mean of each clock period.
 
@@ -49,14 +54,24 @@ The start-up measure now takes the mean of each clock period.
 ngspice stopped the .noise analysis with "no data saved" after a save list of
 the AC analysis. The tia_ac deck runs `delete all` before the noise analysis.
 
+1.6 Start-up slower than its budget
+-----------------------------------
+
+The startup run of the sign-off, on the schematic, settles in 80 ns at
+ss_hot, inside the 100 ns limit but well over the 30 ns budget. The 5.2 kOhm
+filter of the bias cell drives about 2.4 pF of mirror gates, mostly the LA
+tails, which gives a time constant of about 19 ns at ss_hot. A hand run with
+the filter at about 0.9 kOhm settled in 54 ns. No fix is in yet, because a
+smaller filter passes more of the diode's noise to every mirror.
+
 2 Decision and test current
 ===========================
 
 2.1 Slicer that repeated its decision
 -------------------------------------
 
-With the NAND SR latch straight on the latch nodes, a 10 mV input kept giving
-the previous answer. The NAND input capacitance depends on the latch state,
+In hand transient runs of the slicer schematic with the NAND SR latch
+straight on the latch nodes, a 10 mV input kept giving the previous answer. The NAND input capacitance depends on the latch state,
 because the source of its series NMOS is either grounded or floating, so the
 two latch nodes carried unequal loads into each decision. Two inverters now
 sit on each latch node, so both nodes see the same load in reset.
@@ -64,8 +79,9 @@ sit on each latch node, so both nodes see the same load in reset.
 2.2 Latch nodes not reset in time
 ---------------------------------
 
-At ss_hot, reset switches of 0.5 um left the two latch nodes 0.1 V to 0.15 V
-apart at the next edge, and 10 mV decisions went wrong. The reset switches
+In the same hand runs at ss_hot, reset switches of 0.5 um left the two latch
+nodes 0.1 V to 0.15 V apart at the next edge, and 10 mV decisions went
+wrong. The reset switches
 are now 1.5 um wide.
 
 2.3 Slicer offset
@@ -80,15 +96,17 @@ slicer and 12 seeds, outside signoff.
 2.4 Injector current low at ss_cold
 -----------------------------------
 
-With 1 um switches the injector gave 14.74 uA pp at ss_cold, because its sink
+With 1 um switches the injector run on the schematic gave 14.74 uA pp at
+ss_cold, because its sink
 drain sat 0.1 V below the TIA input. The switches are now 2 um wide and the
 sink 1.58 um, which places the corners between 14.80 and 17.14 uA.
 
 2.5 Slicer settling at ss_hot
 -----------------------------
 
-The SR latch output settles 531 ps after the clock edge at ss_hot, against a
-budget of 450 ps. Each rising edge pulls the slicer input common mode down by
+The slicer_timing run of the sign-off, on the schematic, has the SR latch
+output settled 531 ps after the clock edge at ss_hot, against a budget of
+450 ps. Each rising edge pulls the slicer input common mode down by
 about 0.2 V through the output resistance of the LA, and regeneration is slow
 at 1.08 V and 125 C. Wider tail, wider latch, unskewed buffers and larger
 gates each came within about 10 ps of the present design. The dout flop still
@@ -101,7 +119,7 @@ open.
 3.1 Lock path
 -------------
 
-The first flow run gave -0.47 ns of setup slack on the path from the match
+The first run of the flow bench gave -0.47 ns of setup slack on the path from the match
 counters through the lock choice to the latency register. Each "16 matches"
 flag is now registered, and then the lock choice, so the lock comes one
 cycle later.
@@ -154,8 +172,8 @@ fails safe with 255.
 
 The flow's timing repair stops at zero slack on estimated wires, so routed
 slack landed within 0.05 ns of zero either way on the same logic.
-SETUP_SLACK_MARGIN of 0.1 ns makes it repair further, and the routed worst
-setup slack is now +0.040 ns, on the paths from error_step, which drives
+SETUP_SLACK_MARGIN of 0.1 ns makes it repair further, and the flow bench of
+the sign-off now gives a routed worst setup slack of +0.040 ns, on the paths from error_step, which drives
 about 13 loads.
 
 4 Test loop
@@ -164,7 +182,8 @@ about 13 loads.
 4.1 Sample position at the slow corners
 ---------------------------------------
 
-The selftest run places the slicer's sampling edge 0.236 UI inside the open
+The selftest run of the sign-off, on the schematic with the logic through
+d_cosim, places the slicer's sampling edge 0.236 UI inside the open
 window of the injected data at ss_hot and 0.099 UI at ss_cold, against a
 budget of 0.3 UI. The injector, TIA and LA together delay the injected data
 by about 0.65 UI at ss_cold. The self-test still passes with no error at
