@@ -64,6 +64,16 @@ tails, which gives a time constant of about 19 ns at ss_hot. A hand run with
 the filter at about 0.9 kOhm settled in 54 ns. No fix is in yet, because a
 smaller filter passes more of the diode's noise to every mirror.
 
+1.7 LA gain below its target
+----------------------------
+
+Hand AC runs of copies of the tia_ac deck on the schematic give an LA gain of
+21.4 dB at tt and 18.5 dB at ss_hot, against a target of about 24 dB. The
+stage-1 load drop is capped by the stage-2 tail headroom at ss_hot (115.8 mV
+against the 100 mV row), and the output resistance of the short pairs costs
+about 20 %. The channel still receives 8 uA pp with no error at typical, so
+no fix is in yet.
+
 2 Decision and test current
 ===========================
 
