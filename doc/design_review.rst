@@ -100,6 +100,6 @@ covers it. The last column says plainly whether that test exists yet.
      - moderate
      - Run-time budgets of 3 core-minutes for channel_prbs, 4 for selftest
        and 0.5 a sample for offset.
-     - The CI log prints the run time of all benches together (475 s on
+     - The CI log prints the run time of all benches together (500 s on
        8 cores in the last run). Each bench's own run time is not printed
        yet.
