@@ -15,7 +15,6 @@ T {2.7 kOhm loads drop about 0.4 V and set the output common mode for the slicer
 T {small width keeps the Miller load on stage 1 low,
 L of 0.25u for threshold and output resistance} 860 100 0 0 0.2 0.2 {}
 T {300 uA, thirty 2u/1u mirror units} 1010 240 0 0 0.2 0.2 {}
-T {estimated wiring} -20 400 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -240 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -200 -210 0 0 {name=p2 lab=inn}
 C {devices/iopin.sym} -200 -180 0 0 {name=p3 lab=outp}
@@ -65,21 +64,3 @@ C {devices/lab_pin.sym} 970 230 0 0 {name=l29 lab=tail2}
 C {devices/lab_pin.sym} 930 260 0 0 {name=l30 lab=nbias}
 C {devices/lab_pin.sym} 970 290 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 970 260 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 450 0 0 {name=l33 lab=stage1_p}
-C {devices/lab_pin.sym} 0 510 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 480 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 100 450 0 0 {name=l35 lab=stage1_n}
-C {devices/lab_pin.sym} 100 510 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 480 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 200 450 0 0 {name=l37 lab=outp}
-C {devices/lab_pin.sym} 200 510 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 480 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 300 450 0 0 {name=l39 lab=outn}
-C {devices/lab_pin.sym} 300 510 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 480 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 400 450 0 0 {name=l41 lab=tail1}
-C {devices/lab_pin.sym} 400 510 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 480 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 500 450 0 0 {name=l43 lab=tail2}
-C {devices/lab_pin.sym} 500 510 0 0 {name=l44 lab=vss}

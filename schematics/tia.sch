@@ -12,18 +12,17 @@ T {Rf of 4 kOhm in rppd (15 squares and contacts) sets Zt near 71 dBOhm} 70 220 
 T {common-mode sink of 50 uA, five 2u/1u mirror units.
 Its current through Rf lifts the output about 0.2 V
 so the LA stage-1 tail keeps its headroom at ss_cold} 60 340 0 0 0.2 0.2 {}
-T {estimated wiring} 460 -40 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -240 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -200 -210 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -200 -180 0 0 {name=p3 lab=nbias}
 C {devices/iopin.sym} -200 -150 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -200 -120 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M2 l=0.13u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M2 l=0.13u w=36u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l1 lab=out}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 10 0 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 40 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l7 lab=vss}
@@ -36,9 +35,3 @@ C {devices/lab_pin.sym} 20 330 0 0 {name=l11 lab=in}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l12 lab=nbias}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 40 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 500 10 0 0 {name=l15 lab=in}
-C {devices/lab_pin.sym} 500 70 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 40 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 10 0 0 {name=l17 lab=out}
-C {devices/lab_pin.sym} 600 70 0 0 {name=l18 lab=vss}

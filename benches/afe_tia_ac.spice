@@ -1,0 +1,14 @@
+* afe_tia_ac: transimpedance, bandwidth and noise of the drawn core alone
+* ==============================================================================
+* afe_tia_ac.spice              TIA pair of the drawn core, built loads
+* ==============================================================================
+* bias, injector and slicer are no cells of the core's sign-off, so their
+* built netlists are included as the loads of the core.
+
+.include ../build/netlist/bias.spice
+.include ../build/netlist/injector.spice
+.include ../build/netlist/slicer.spice
+.include photodiode.spice
+.include tia_ac.inc
+
+.end
