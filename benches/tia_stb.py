@@ -10,6 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches.netlist import parse
 from benches.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,41 +24,51 @@ SWEEP_LIMIT = 600
 # ------------------------------------------------------------------------------
 # Loop break
 # ------------------------------------------------------------------------------
-# The loop is opened between the inverter output and the feedback resistor, so
-# the resistor's output end becomes the extra port feedback of tia_open.
+# The loop of rail p is opened at the tiap end of the one rppd between inp and
+# tiap, which becomes the extra port feedback. On a hierarchical netlist the
+# break is made in a copy of each subcircuit on the way down to that resistor,
+# and on an extracted one in afe itself.
+
+def open_loop(subcircuits, name, near, far):
+    """Text of name_open and of the copies below it, with the far end of the rppd renamed feedback."""
+    circuit   = subcircuits[name]
+    resistors = [item for item in circuit.elements if item.model == "rppd" and set(item.nodes[:2]) == {near, far}]
+    routes    = [item for item in circuit.elements if item.model in subcircuits and near in item.nodes and far in item.nodes]
+    if len(resistors) + len(routes) != 1:
+        raise MeasureError(f"expected one rppd between {near} and {far} in {name}, "
+                           f"found {len(resistors)} and {len(routes)} instances on the way")
+    copies, lines = [], []
+    for item in circuit.elements:
+        words = list(item.words)
+        if item in resistors:
+            words[1:3] = ["feedback" if node == far else node for node in words[1:3]]
+        elif item in routes:
+            child = subcircuits[item.model]
+            ports = dict(zip(item.nodes, child.ports))
+            copies.append(open_loop(subcircuits, item.model, ports[near], ports[far]))
+            model = len(item.nodes) + 1
+            words = words[:model] + ["feedback", f"{item.model}_open"] + words[model + 1:]
+        lines.append(" ".join(words))
+    body = "\n".join(lines)
+    copies.append(f".subckt {name}_open {' '.join(circuit.ports)} feedback\n{body}\n.ends {name}_open\n")
+    return "\n".join(copies)
+
 
 def open_loop_subckt(netlist):
-    match = re.search(r"^\.subckt\s+tia\s+([^\n]*)\n(.*?)^\.ends\b", netlist,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise MeasureError("no subcircuit tia in the netlist")
-    ports = match.group(1).split()
-    if "in" not in ports or "out" not in ports:
-        raise MeasureError(f"tia has no ports in and out: {ports}")
-
-    lines   = match.group(2).splitlines()
-    breaks  = []
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 5 and words[0][0] in "xX" and words[4].lower() == "rppd" \
-                and set(words[1:3]) == {"in", "out"}:
-            breaks.append(number)
-    if len(breaks) != 1:
-        raise MeasureError(f"expected one rppd between in and out, found {len(breaks)}")
-
-    words = lines[breaks[0]].split()
-    words[1:3] = ["feedback" if node == "out" else node for node in words[1:3]]
-    lines[breaks[0]] = " ".join(words)
-    body = "\n".join(lines)
-    return f".subckt tia_open {' '.join(ports)} feedback\n{body}\n.ends tia_open\n"
+    subcircuits = parse(netlist)
+    if "afe" not in subcircuits:
+        raise MeasureError("no subcircuit afe in the netlist")
+    if not {"inp", "tiap"} <= set(subcircuits["afe"].ports):
+        raise MeasureError(f"afe has no ports inp and tiap: {subcircuits['afe'].ports}")
+    return open_loop(subcircuits, "afe", "inp", "tiap")
 
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-# Both TIAs, the LA and the bias run together, so the loop sees its real loads.
-# The voltage run drives vinject and the current run iinject, each into node
-# tiap on the inverter side of the break.
+# The opened core runs with the bias and the channel's loads, so the loop sees
+# its real surroundings. The voltage run drives vinject and the current run
+# iinject, each into node tiap on the inverter side of the break.
 
 def deck(header, netlist, open_subckt, injection):
     voltage = "ac 1" if injection == "voltage" else "ac 0"
@@ -69,15 +80,16 @@ def deck(header, netlist, open_subckt, injection):
 {open_subckt}
 vsupply   vdd 0           {{vdd}}
 iref      vdd iref        20u
+vtest     test_en 0       0
+vdata     tx_data 0       0
+vclock    clk 0           0
 vdark     dark 0          0
-xbias     iref nbias vdd 0                  bias
-xdiodep   inp 0 dark                        photodiode
-xdioden   inn 0 dark                        photodiode
-xtiap     inp tiap nbias vdd 0 feedback     tia_open
-xtian     inn tian nbias vdd 0              tia
-xla       tiap tian lap lan nbias vdd 0     la
-cloadp    lap 0           10f
-cloadn    lan 0           10f
+xdiodep   inp 0 dark                                      photodiode
+xdioden   inn 0 dark                                      photodiode
+xbias     iref nbias vdd 0                                bias
+xafe      inp inn tiap tian lap lan nbias vdd 0 feedback  afe_open
+xinjector inp inn tx_data test_en nbias vdd 0             injector
+xslicer   lap lan clk q qb vdd 0                          slicer
 vinject   feedback tiap   dc 0 {voltage}
 iinject   0 tiap          dc 0 {current}
 .control

@@ -16,6 +16,21 @@ XM2 out in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XR1 in out vss rppd w=0.5e-6 l=7.7e-6 m=1 b=0
 XM3 in nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 m=1
 .ends tia
+.subckt afe inp inn tiap tian outp outn nbias vdd vss
+xtiap inp tiap nbias vdd vss tia
+xtian inn tian nbias vdd vss tia
+.ends afe
+"""
+
+FLAT = """* extracted
+.subckt afe inp inn tiap tian outp outn nbias vdd vss
+X0 tiap inp vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+X1 tian inn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+X2 tiap inp vss rppd w=0.5u l=7.5u
+X3 inn tian vss rppd w=0.5u l=7.5u
+X4 vss vss vss rppd w=0.5u l=7.5u
+C0 inp vss 2.1f
+.ends
 """
 
 
@@ -128,25 +143,39 @@ class PhaseMargin(unittest.TestCase):
 
 class LoopBreak(unittest.TestCase):
 
-    def test_resistor_end_moves_to_feedback(self):
+    def test_hierarchy_opens_rail_p_only(self):
         text = tia_stb.open_loop_subckt(TIA)
         self.assertIn(".subckt tia_open in out nbias vdd vss feedback", text)
-        self.assertIn("XR1 in feedback vss rppd", text)
-        self.assertIn("XM1 out in vss vss", text)
-        self.assertIn("XM3 in nbias vss vss", text)
+        self.assertIn("xr1 in feedback vss rppd", text)
+        self.assertIn("xm1 out in vss vss", text)
+        self.assertIn("xm3 in nbias vss vss", text)
+        self.assertIn(".subckt afe_open inp inn tiap tian outp outn nbias vdd vss feedback", text)
+        self.assertIn("xtiap inp tiap nbias vdd vss feedback tia_open", text)
+        self.assertIn("xtian inn tian nbias vdd vss tia\n", text)
+
+    def test_flat_core_opens_in_place(self):
+        text = tia_stb.open_loop_subckt(FLAT)
+        self.assertIn("x2 feedback inp vss rppd", text)
+        self.assertIn("x3 inn tian vss rppd", text)
+        self.assertIn("x4 vss vss vss rppd", text)
+        self.assertNotIn("tia_open", text)
 
     def test_missing_resistor_fails(self):
         with self.assertRaises(tia_stb.MeasureError):
             tia_stb.open_loop_subckt(TIA.replace("XR1 in out", "XR1 in other"))
+        with self.assertRaises(tia_stb.MeasureError):
+            tia_stb.open_loop_subckt(FLAT.replace("X2 tiap inp", "X2 tiap other"))
 
     def test_two_resistors_fail(self):
         doubled = TIA.replace("XM3", "XR2 out in vss rppd w=0.5e-6 l=1e-6 m=1 b=0\nXM3")
         with self.assertRaises(tia_stb.MeasureError):
             tia_stb.open_loop_subckt(doubled)
+        with self.assertRaises(tia_stb.MeasureError):
+            tia_stb.open_loop_subckt(FLAT.replace("C0", "X5 inp tiap vss rppd w=0.5u l=7.5u\nC0"))
 
     def test_missing_subckt_fails(self):
         with self.assertRaises(tia_stb.MeasureError):
-            tia_stb.open_loop_subckt(TIA.replace("tia", "amp"))
+            tia_stb.open_loop_subckt(TIA.replace("afe", "core"))
 
 
 class Reader(unittest.TestCase):

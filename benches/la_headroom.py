@@ -1,0 +1,137 @@
+# ==============================================================================
+# la_headroom.py                      Vds - Vdsat of the LA tails by their nets
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from benches.netlist import flatten, one_net, parse, transistors
+from benches.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# ------------------------------------------------------------------------------
+# Tails by their nets
+# ------------------------------------------------------------------------------
+# Stage 1 is the pair gated by the TIA outputs, stage 2 the pair gated by the
+# drains of stage 1. A tail is every finger group gated by nbias whose drain is
+# the common source of a pair. The tail sources sit on vss, so Vds is the
+# tail node voltage.
+
+def tails(devices):
+    nmos  = transistors(devices, "sg13_lv_nmos")
+    first = [device for device in nmos if device.nodes[1] in ("tiap", "tian")]
+    if not first:
+        raise MeasureError("no NMOS gated by tiap or tian")
+    tail1 = one_net([device.nodes[2] for device in first], "source of the stage-1 pair")
+
+    stage1 = {device.nodes[0] for device in first}
+    second = [device for device in nmos if device.nodes[1] in stage1]
+    if not second:
+        raise MeasureError("no NMOS gated by the stage-1 drains")
+    tail2 = one_net([device.nodes[2] for device in second], "source of the stage-2 pair")
+
+    found = {}
+    for stage, net in (("stage1", tail1), ("stage2", tail2)):
+        group = [device for device in nmos if device.nodes[1] == "nbias" and device.nodes[0] == net]
+        if not group:
+            raise MeasureError(f"no nbias device drains {stage} tail net {net}")
+        if any(device.nodes[2] != "vss" for device in group):
+            raise MeasureError(f"a {stage} tail device has its source off vss")
+        found[stage] = (net, group)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+# Dark diodes, and the loads of the channel: injector on the TIA inputs and the
+# slicer in reset on the LA outputs.
+
+def deck(header, netlist, found):
+    probes = []
+    for stage, (net, group) in found.items():
+        probes.append(f"let {stage}_node = v(xafe.{net})")
+        probes.append(f'echo "{stage}_node = $&{stage}_node"')
+        for index, device in enumerate(group):
+            probes.append(f"let {stage}_vdss_{index} = @n.xafe.{device.path}.nsg13_lv_nmos[vdss]")
+            probes.append(f'echo "{stage}_vdss_{index} = $&{stage}_vdss_{index}"')
+    probes = "\n".join(probes)
+    return f"""* la_headroom operating point
+.include {header}
+.include {netlist}
+.include {ROOT / 'benches' / 'photodiode.spice'}
+vsupply   vdd 0        {{vdd}}
+iref      vdd iref     20u
+vtest     test_en 0    0
+vdata     tx_data 0    0
+vclock    clk 0        0
+vdark     dark 0       0
+xdiodep   inp 0 dark   photodiode
+xdioden   inn 0 dark   photodiode
+xbias     iref nbias vdd 0                                bias
+xafe      inp inn tiap tian lap lan nbias vdd 0           afe
+xinjector inp inn tx_data test_en nbias vdd 0             injector
+xslicer   lap lan clk q qb vdd 0                          slicer
+.control
+option sparse
+op
+{probes}
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+# Vds - Vdsat of the worst finger group of each tail, in mV.
+
+def headroom(log, found):
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
+    figures = {}
+    for stage, (_, group) in found.items():
+        try:
+            node = float(printed[f"{stage}_node"])
+            vdss = [float(printed[f"{stage}_vdss_{index}"]) for index in range(len(group))]
+        except KeyError as missing:
+            raise MeasureError(f"ngspice printed no {missing.args[0]}") from None
+        except ValueError:
+            raise MeasureError(f"unreadable operating point of {stage}") from None
+        figures[f"{stage}_mv"] = (node - max(vdss)) * 1000
+        figures[f"{stage}_groups"] = len(group)
+    return figures
+
+
+def main():
+    try:
+        folder  = Path(os.environ["SIGNOFF_DIR"])
+        header  = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"la_headroom: {missing} is not set", file=sys.stderr)
+        return 1
+    try:
+        found = tails(flatten(parse(Path(netlist).read_text()), "afe"))
+        path  = folder / "la_headroom.sp"
+        path.write_text(deck(header, netlist, found))
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / "la_headroom.log").write_text(log)
+        if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", log, re.MULTILINE | re.IGNORECASE):
+            raise MeasureError("ngspice failed, see la_headroom.log")
+        figures = headroom(log, found)
+    except (MeasureError, OSError) as error:
+        print(f"la_headroom: {error}", file=sys.stderr)
+        return 1
+    for name, figure in figures.items():
+        print(f"{name} = {figure:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
