@@ -11,7 +11,8 @@ from pathlib import Path
 from benches.netlist import flatten, parse, value
 from benches.waveform import MeasureError
 
-NODES = ["inp", "inn", "tiap", "tian"]
+NODES     = ["inp", "inn", "tiap", "tian"]
+COUPLINGS = [("inp", "nbias"), ("inn", "nbias"), ("inp", "outp"), ("inp", "outn"), ("inn", "outp"), ("inn", "outn")]
 
 
 def node_capacitance(devices, nodes=NODES):
@@ -31,6 +32,18 @@ def node_capacitance(devices, nodes=NODES):
     return totals
 
 
+def coupling(devices, pairs=COUPLINGS):
+    """Capacitance between each pair of nets, in fF."""
+    totals = {pair: 0.0 for pair in pairs}
+    for device in devices:
+        if device.model not in ("c", "cparasitic"):
+            continue
+        for pair in pairs:
+            if set(device.nodes) == set(pair):
+                totals[pair] += value(device.params["c"]) * 1e15
+    return totals
+
+
 def main():
     try:
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -38,12 +51,16 @@ def main():
         print(f"wiring: {missing} is not set", file=sys.stderr)
         return 1
     try:
-        totals = node_capacitance(flatten(parse(Path(netlist).read_text()), "afe"))
+        devices = flatten(parse(Path(netlist).read_text()), "afe")
+        totals  = node_capacitance(devices)
+        between = coupling(devices)
     except (MeasureError, OSError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
     for node, femtofarads in totals.items():
         print(f"{node}_ff = {femtofarads:.4g}")
+    for (first, second), femtofarads in between.items():
+        print(f"{first}_{second}_ff = {femtofarads:.4g}")
     return 0
 
 

@@ -42,6 +42,12 @@ class NodeCapacitance(unittest.TestCase):
         found = totals(".subckt afe inp inn tiap tian outp outn nbias vdd vss\nX0 tiap inp vss vss sg13_lv_nmos w=3u l=0.13u\n.ends\n")
         self.assertEqual(set(found.values()), {0.0})
 
+    def test_coupling_in_either_order(self):
+        devices = flatten(parse(FLAT.replace("C1 inp nbias 0.5f", "C1 inp nbias 0.5f\nC5 nbias inp 0.25f")), "afe")
+        found = wiring.coupling(devices)
+        self.assertAlmostEqual(found[("inp", "nbias")], 0.75, places=9)
+        self.assertAlmostEqual(found[("inn", "nbias")], 0.0, places=9)
+
     def test_garbled_value_fails(self):
         with self.assertRaises(MeasureError):
             totals(FLAT.replace("C0 inp vss 2f", "C0 inp vss 2ff?"))
