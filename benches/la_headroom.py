@@ -18,30 +18,40 @@ ROOT = Path(__file__).resolve().parent.parent
 # Tails by their nets
 # ------------------------------------------------------------------------------
 # Stage 1 is the pair gated by the TIA outputs, stage 2 the pair gated by the
-# drains of stage 1. A tail is every finger group gated by nbias whose drain is
-# the common source of a pair. The tail sources sit on vss, so Vds is the
-# tail node voltage.
+# drains of stage 1. A tail is every finger group gated by nbias between vss
+# and the common source of a pair, so Vds is the tail node voltage. Extraction
+# names drain and source of each finger in its own order, so both are read
+# alike.
+
+def terminals(device):
+    return {device.nodes[0], device.nodes[2]}
+
+
+def common_source(pair, what):
+    shared = set.intersection(*(terminals(device) for device in pair))
+    return one_net(shared, f"source of the {what} pair")
+
 
 def tails(devices):
     nmos  = transistors(devices, "sg13_lv_nmos")
     first = [device for device in nmos if device.nodes[1] in ("tiap", "tian")]
     if not first:
         raise MeasureError("no NMOS gated by tiap or tian")
-    tail1 = one_net([device.nodes[2] for device in first], "source of the stage-1 pair")
+    tail1  = common_source(first, "stage-1")
+    stage1 = set.union(*(terminals(device) for device in first)) - {tail1}
 
-    stage1 = {device.nodes[0] for device in first}
     second = [device for device in nmos if device.nodes[1] in stage1]
     if not second:
         raise MeasureError("no NMOS gated by the stage-1 drains")
-    tail2 = one_net([device.nodes[2] for device in second], "source of the stage-2 pair")
+    tail2 = common_source(second, "stage-2")
 
     found = {}
     for stage, net in (("stage1", tail1), ("stage2", tail2)):
-        group = [device for device in nmos if device.nodes[1] == "nbias" and device.nodes[0] == net]
+        group = [device for device in nmos if device.nodes[1] == "nbias" and net in terminals(device)]
         if not group:
-            raise MeasureError(f"no nbias device drains {stage} tail net {net}")
-        if any(device.nodes[2] != "vss" for device in group):
-            raise MeasureError(f"a {stage} tail device has its source off vss")
+            raise MeasureError(f"no nbias device on {stage} tail net {net}")
+        if any(terminals(device) != {net, "vss"} for device in group):
+            raise MeasureError(f"a {stage} tail device does not sit between {net} and vss")
         found[stage] = (net, group)
     return found
 

@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 70 0 0 0 {name=l2 lab=stage1_n}
 C {sg13g2_pr/rppd.sym} 300 0 1 0 {name=R2 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 330 0 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 270 0 0 0 {name=l4 lab=stage1_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M1 l=0.35u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M1 l=0.35u w=50u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l5 lab=stage1_n}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l7 lab=tail1}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 0 {name=M2 l=0.35u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 0 {name=M2 l=0.35u w=50u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 90 0 0 {name=l9 lab=stage1_p}
 C {devices/lab_pin.sym} 280 120 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 320 150 0 0 {name=l11 lab=tail1}

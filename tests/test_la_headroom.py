@@ -32,8 +32,8 @@ FLAT = """* extracted
 .subckt afe inp inn tiap tian outp outn nbias vdd vss
 X0 inp nbias vss vss sg13_lv_nmos w=2u l=1u
 X1 xla_stage1_n tiap xla_tail1 vss sg13_lv_nmos w=5u l=0.35u
-X2 xla_stage1_p tian xla_tail1 vss sg13_lv_nmos w=5u l=0.35u
-X3 xla_tail1 nbias vss vss sg13_lv_nmos w=2u l=1u
+X2 xla_tail1 tian xla_stage1_p vss sg13_lv_nmos w=5u l=0.35u
+X3 vss nbias xla_tail1 vss sg13_lv_nmos w=2u l=1u
 X4 xla_tail1 nbias vss vss
 + sg13_lv_nmos w=2u l=1u
 X5 outn xla_stage1_p xla_tail2 vss sg13_lv_nmos w=4u l=0.25u
@@ -62,13 +62,17 @@ class Tails(unittest.TestCase):
         self.assertEqual([device.path for device in found["stage1"][1]], ["x3", "x4"])
         self.assertEqual([device.path for device in found["stage2"][1]], ["x7"])
 
+    def test_stage2_found_with_swapped_stage1_ends(self):
+        found = found_in(FLAT)
+        self.assertEqual(found["stage2"][0], "xla_tail2")
+
     def test_sinks_are_no_tails(self):
         paths = [device.path for group in found_in(FLAT).values() for device in group[1]]
         self.assertNotIn("x0", paths)
 
     def test_split_pair_source_fails(self):
         with self.assertRaises(MeasureError):
-            found_in(FLAT.replace("X2 xla_stage1_p tian xla_tail1", "X2 xla_stage1_p tian other"))
+            found_in(FLAT.replace("X2 xla_tail1 tian xla_stage1_p", "X2 other tian xla_stage1_p"))
 
     def test_missing_tail_fails(self):
         with self.assertRaises(MeasureError):

@@ -1,0 +1,44 @@
+# ==============================================================================
+# render.py                              picture of the drawn afe core
+# ==============================================================================
+
+import os
+import sys
+
+import klayout.lay as lay
+
+WIDTH  = 900
+HEIGHT = 1100
+LAYERS = ["1/0", "5/0", "8/0", "28/0", "10/0", "19/0", "29/0", "30/0", "31/0",
+          "49/0", "50/0"]
+
+
+def main(source, target):
+    if not os.path.isfile(source):
+        sys.exit(f"render: no layout {source}")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(source, True)
+    properties = os.path.join(os.environ["PDK_ROOT"],
+                              "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.load_layer_props(properties)
+
+    # Wells, implants and markers hide the devices, so only these layers show.
+    shown = set(LAYERS)
+    node = view.begin_layers()
+    while not node.at_end():
+        layer = node.current()
+        layer.visible = f"{layer.source_layer}/{layer.source_datatype}" in shown
+        node.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(target, WIDTH, HEIGHT)
+    print(f"render: wrote {target}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: render.py LAYOUT.gds IMAGE.png")
+    main(sys.argv[1], sys.argv[2])
