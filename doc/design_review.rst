@@ -103,3 +103,96 @@ covers it. The last column says plainly whether that test exists yet.
      - The CI log prints the run time of all benches together (500 s on
        8 cores in the last run). Each bench's own run time is not printed
        yet.
+
+2 Findings on the drawn core and the model
+==========================================
+
+The plan of the drawn core and the model was read again against a flat
+netlist of afe in the form that extraction writes. The table below gives each
+finding with its failing case, its severity, the fix and the test or run that
+covers it, and says whether that test exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - Benches that read devices by name stop with "no such device" on the
+       extracted core, since extraction renumbers devices and splits them into
+       finger groups. tia_ac read Cf from the rail-p inverter and la_headroom
+       read the LA tails by name.
+     - serious
+     - la_headroom is a command bench that finds the tails by their nets in
+       the netlist it simulates and takes the worst of every finger group.
+       tia_ac no longer prints Cf. No other bench probes a device.
+     - tia_ac and la_headroom at every corner on the extracted afe exist. The
+       model bench does not exist yet.
+   * - 11
+     - A label names a net but cannot split it, so the TIA loop cannot be
+       broken at a label, and the extracted afe holds no tia subcircuit to
+       edit.
+     - serious
+     - tia_stb renames the tiap end of the one rppd between inp and tiap. On
+       the extracted afe that resistor is in afe itself, and on the schematic
+       a copy of each subcircuit on the way down is opened. The Rf dummy
+       strips have both ends on vss, so that resistor stays unique.
+     - tia_stability at every corner on the extracted afe exists.
+   * - 12
+     - A circuit fault patched into a schematic never reaches the extracted
+       core, and a probe of an inner net that a faulty layout renames crashes,
+       which is no catch.
+     - serious
+     - sink_off patches layout/afe.tcl and tia.sch together and is rebuilt by
+       make layout netlists. The LA tails are labelled in the top cell as
+       xla_tail1 and xla_tail2.
+     - sink_off on la_headroom_1 with the extracted afe exists.
+   * - 13
+     - Rf of half length on one rail moves the differential Zt only to
+       67.8 dB to 68.5 dB, inside the model's 1 dB agreement.
+     - serious
+     - Both Rf take their length from rf_l in layout/afe.tcl and from the one
+       tia.sch that both rails instantiate.
+     - The planted half-length fault on model_zt does not exist yet, since the
+       model is not built.
+   * - 14
+     - The core's row afe_zt ran a deck that instantiates bias, injector and
+       slicer, which are no cells of the core's sign-off.
+     - serious
+     - afe.toml has its own deck, afe_tia_ac.spice, which includes the built
+       netlists of bias, injector and slicer and shares the bench body
+       tia_ac.inc with the channel's tia_ac.
+     - afe_zt at every corner exists.
+   * - 15
+     - ABBA groups of an odd finger count put drains at the row ends, so an
+       end dummy hangs on tiap alone.
+     - moderate
+     - The TIA inverters have NMOS ng = 4 and PMOS ng = 8, and the LA stage-1
+       pair ng = 8, each in groups of an even count that end on a source.
+     - lvs, and tia_bw and offset at every corner after the change, exist.
+   * - 16
+     - Sinks interdigitated with bias units put bias devices inside afe.
+     - moderate
+     - The two sinks are interdigitated with each other only.
+     - lvs exists.
+   * - 17
+     - The extracted devices carry pre_layout = 0, which drops part of the
+       overlap capacitance that the schematic models, so the extracted
+       bandwidth reads high against the schematic.
+     - moderate
+     - Extracted margins are read with this in mind, and the wiring bench
+       prints the capacitance of inp, inn, tiap and tian beside the 3 fF and
+       5 fF estimates they replace.
+     - The wiring bench exists.
+   * - 18
+     - Common centroid across the axis makes inp and inn cross the nbias
+       line.
+     - moderate
+     - inp and inn may cross nbias once each on another metal at right
+       angles. In the drawn core they do not cross it at all.
+     - The wiring bench prints the coupling of inp and inn to nbias and to the
+       LA outputs. Noise and offset run on the extracted afe.

@@ -57,12 +57,18 @@ the AC analysis. The tia_ac deck runs `delete all` before the noise analysis.
 1.6 Start-up slower than its budget
 -----------------------------------
 
-The startup run of the sign-off, on the schematic, settles in 80 ns at
+The startup run of the sign-off, on the schematic, settled in 80 ns at
 ss_hot, inside the 100 ns limit but well over the 30 ns budget. The 5.2 kOhm
 filter of the bias cell drives about 2.4 pF of mirror gates, mostly the LA
-tails, which gives a time constant of about 19 ns at ss_hot. A hand run with
-the filter at about 0.9 kOhm settled in 54 ns. No fix is in yet, because a
-smaller filter passes more of the diode's noise to every mirror.
+tails. With the filter cut to 1.3 kOhm (rppd of 2.5 um) the startup run at
+ss_hot on the schematic settled in 56.25 ns, and nbias itself in 51.25 ns.
+That is close to the time the 20 uA reference needs to charge the mirror
+gates to 0.44 V, so the filter no longer sets it. The sink strings of
+section 1.8 add gate area on nbias, and the startup run at ss_hot then read
+72.5 ns. The 30 ns budget is not met, and a faster start would need more
+current into nbias at power-up. The filter's own noise reaches both sinks
+alike, and the tia_ac run at ss_hot read 0.180 uA of input noise with the
+1.3 kOhm filter.
 
 1.7 LA gain below its target
 ----------------------------
@@ -73,6 +79,58 @@ stage-1 load drop is capped by the stage-2 tail headroom at ss_hot (115.8 mV
 against the 100 mV row), and the output resistance of the short pairs costs
 about 20 %. The channel still receives 8 uA pp with no error at typical, so
 no fix is in yet.
+
+1.8 Offset over its budget
+--------------------------
+
+The offset run on the schematic, with the TIA fingers at ng = 4 and 8 and no
+wire loads, gave 2.10 uA of sigma over the 30 samples at tt, against a budget
+of 1.3 uA. Scratch copies of the 30 sample decks, with the mismatch of one
+device group on at a time and the same seeds, gave the breakdown in the
+table below. The kit's mm_ok = 0 skips a device's draw and so shifts the
+draws of every later device, so the scratch copies took each draw and scaled
+it by zero instead. With every group on they gave the sign-off's 2.103 uA
+exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma before
+     - Sigma after
+   * - common-mode sinks
+     - 1.028 uA
+     - 0.510 uA
+   * - Rf mismatch times the 60 uA through it
+     - 0.830 uA
+     - 0.404 uA
+   * - TIA inverters
+     - 0.804 uA
+     - not rerun
+   * - LA stage 1
+     - 0.580 uA
+     - not rerun
+   * - LA stage 2
+     - 0.204 uA
+     - not rerun
+   * - slicer
+     - 0.142 uA
+     - not rerun
+   * - injector, bias, clock inverters and flops
+     - 0.009 uA
+     - not rerun
+
+The 2.10 uA is above the 1.67 uA root sum of squares because the 30 fixed
+draws happen to correlate between groups, by 0.39 at most. Each sink is now
+ten strings of two 2u/1u units in series, four times the area of the five
+single units, and Rf is 1 um wide and 15.1 um long. The offset run at tt on
+the schematic then gave 1.137 uA. Strings of three units with a 2 um wide Rf
+gave 1.02 uA in the scratch copies for about nine times the sink area, and
+were not kept. The strings draw 47.7 uA at ss_cold against 50.4 uA before,
+which cost 8 mV of stage-1 tail headroom (80.6 mV in the la_headroom run at
+ss_cold), and the tia_ac run at ss_cold fell from 637 MHz to 623 MHz. The
+inverters keep 0.80 uA against their 0.7 uA budget, since larger devices put
+more capacitance across Rf.
 
 2 Decision and test current
 ===========================
@@ -198,3 +256,54 @@ window of the injected data at ss_hot and 0.099 UI at ss_cold, against a
 budget of 0.3 UI. The injector, TIA and LA together delay the injected data
 by about 0.65 UI at ss_cold. The self-test still passes with no error at
 every corner. No fix has been tried yet.
+
+5 Drawn core
+============
+
+5.1 Gate contacts of neighbouring fingers
+-----------------------------------------
+
+The first rows drew each TIA row as one generated device with separate gates
+at L = 0.13 um, and Magic's DRC of the afe layout found gate pads 0.08 um
+apart against the 0.18 um of M1.b. Each finger group is now a device of its
+own with joined gates, and dummies are one-finger devices. A single-finger
+gate pad of 0.51 by 0.16 um also broke M1.d (0.09 um2) and is widened.
+
+5.2 Resistor heads and stacked vias
+-----------------------------------
+
+The rppd generator's Metal2 head pad is 0.133 um2 against 0.144 um2 (M2.d),
+and the Metal3 of a Via2 and Via3 stack is 0.09 um2. Both pads are enlarged.
+With the stage-1 loads 1.6 um apart the kit's deck found one EXTB.b
+(EXTBlock space 0.31 um), and the resistors are now 2 um apart.
+
+5.3 EXTBlock and the vdd straps
+-------------------------------
+
+Magic writes rppd without EXTBlock, so KLayout sees no resistor. The build
+adds EXTBlock on the pSD of each rppd cell. The first extraction reported
+the port vdd open, with the strap of the PMOS row and the top strap not
+joined. Metal3 lines at both edges now join the vdd straps, and others join
+the vss straps.
+
+5.4 Wiring capacitance of the TIA nodes
+---------------------------------------
+
+The first drawn core read 18.1 fF on inp and 24.7 fF on tiap in the
+extraction, and tia_ac on the extracted afe gave 574.92 MHz at ss_cold,
+against 637 MHz on the schematic with estimated wire loads. With the inp and
+inn capacitors removed from the extracted netlist, the bandwidth read
+613.72 MHz, and without the tiap and tian capacitors 613.01 MHz. The sources
+of rail-connected rows now run straight to their strap in Metal1, which
+removes a Metal2 track beside each drain track, and the TIA outputs climb to
+the LA on Metal4. The extraction then read 12.01 fF on inp and 20.91 fF on
+tiap, and tia_ac gave 590.69 MHz at ss_cold.
+
+5.5 Drain and source order in the extraction
+--------------------------------------------
+
+Magic names the drain and source of each finger in its own order, so in the
+extracted afe a stage-1 finger can read tail1 as its drain. la_headroom
+stopped with "source of the stage-1 pair: expected one net" on the extracted
+core. It now reads both ends of every finger alike and finds the tail as the
+one net that every finger of a pair shares.
