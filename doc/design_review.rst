@@ -177,7 +177,9 @@ covers it, and says whether that test exists yet.
    * - 16
      - Sinks interdigitated with bias units put bias devices inside afe.
      - moderate
-     - The two sinks are interdigitated with each other only.
+     - The two sinks are interdigitated with each other only, in groups of
+       two strings that share one input strip (A B A B A over B A B A B),
+       which keeps the input diffusion half that of single strings.
      - lvs exists.
    * - 17
      - The extracted devices carry pre_layout = 0, which drops part of the
@@ -193,6 +195,7 @@ covers it, and says whether that test exists yet.
        line.
      - moderate
      - inp and inn may cross nbias once each on another metal at right
-       angles. In the drawn core they do not cross it at all.
+       angles. In the drawn core each crosses it once, on Metal2 over the
+       upper sink row.
      - The wiring bench prints the coupling of inp and inn to nbias and to the
        LA outputs. Noise and offset run on the extracted afe.

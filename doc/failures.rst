@@ -307,3 +307,20 @@ extracted afe a stage-1 finger can read tail1 as its drain. la_headroom
 stopped with "source of the stage-1 pair: expected one net" on the extracted
 core. It now reads both ends of every finger alike and finds the tail as the
 one net that every finger of a pair shares.
+
+5.6 Sink strings in the drawn core
+----------------------------------
+
+The sinks of ten strings of two 2u/1u units each need four nets in a row,
+the two inputs and the two inner nodes, and four Metal2 tracks do not fit
+over a 2 um diffusion. The inner nodes now run on tracks between the
+diffusion and the strap, in two rows of groups vss sink in sink vss. With the
+same track order in both rows, inn lay beside the gate tracks and inp beside
+its inner node in both, and the extraction read 4.69 fF from inn to nbias
+against 1.95 fF from inp. The order now turns over from one row to the
+other, and both read 3.19 fF and 3.21 fF. The inputs read 18.08 fF and
+17.56 fF against 12.01 fF and 11.66 fF before, and tia_ac on the extracted
+afe gave 570.28 MHz at ss_cold, 601.80 MHz with the inp and inn capacitors
+removed, against 623.01 MHz on the schematic. Single strings in the order
+A B A B read 22.36 fF on inp and 557.44 MHz, so each group keeps two strings
+on one input strip.

@@ -15,9 +15,9 @@ set tia_pmos_l      0.13
 set tia_pmos_nf     8
 set sink_w          2.0
 set sink_l          1.0
-set sink_nf         5
-set rf_w            0.5
-set rf_l            7.5
+set sink_nf         10
+set rf_w            1.0
+set rf_l            15.1
 set pair1_w         6.25
 set pair1_l         0.35
 set pair1_nf        8
@@ -43,11 +43,11 @@ set track_pitch     0.6
 set track_width     0.3
 set device_gap      0.6
 set strap_height    0.8
-set resistor_pitch  2.0
+set resistor_pitch  2.5
 set finger_space    0.38
 
-# Common-centroid groups and the split tail need even finger counts.
-foreach count {tia_nmos_nf tia_pmos_nf pair1_nf tail1_nf} {
+# Common-centroid groups, the split tail and the sink strings need even counts.
+foreach count {tia_nmos_nf tia_pmos_nf sink_nf pair1_nf tail1_nf} {
     if {[set $count] % 2} { error "$count must be even for the layout" }
 }
 
@@ -144,13 +144,16 @@ proc strip_x {x l nf i} {
 # ------------------------------------------------------------------------------
 # A row is a list of finger groups {nf gate drain}, or {nf dummy}, placed left
 # to right and centred on x. A group marked {nf gate drain mirror} has its
-# sources on the odd strips, as the mirror image of an odd finger count. Sources and dummies face the strap on the side
-# "strap" (-1 below, +1 above) and gates go to tracks on the other side. Drains
-# run on Metal2 tracks over the diffusion. Sources on a rail go straight to its
-# strap in Metal1, and other sources get a track of their own. A dummy is
-# shorted to the strap by one piece of Metal1 over its strips and gate.
+# sources on the odd strips, as the mirror image of an odd finger count, and a
+# group {nf gate {net ...}} names the net of each of its nf + 1 strips. Sources
+# and dummies face the strap on the side "strap" (-1 below, +1 above) and gates
+# go to tracks on the other side. Drains run on Metal2 tracks over the
+# diffusion, and the nets in "outer" on tracks between the diffusion and the
+# strap. Sources on a rail go straight to its strap in Metal1, and other
+# sources get a track of their own. A dummy is shorted to the strap by one
+# piece of Metal1 over its strips and gate.
 
-proc mos_row {row type w l x y strap strap_y groups source drains gates} {
+proc mos_row {row type w l x y strap strap_y groups source drains gates {outer {}}} {
     set pitch [expr {$l + $::finger_space}]
     set width 0.0
     foreach group $groups {
@@ -177,6 +180,10 @@ proc mos_row {row type w l x y strap strap_y groups source drains gates} {
         set j [lsearch $gates $net]
         set track_y($net) [expr {$y - $strap * ($w / 2.0 + 0.55 + $j * $::track_pitch)}]
     }
+    foreach net $outer {
+        set j [lsearch $outer $net]
+        set track_y($net) [expr {$y + $strap * ($w / 2.0 + 0.45 + $j * $::track_pitch)}]
+    }
     set bar_far [expr {$y - $strap * ($w / 2.0 + 0.29)}]
 
     set index 0
@@ -198,10 +205,19 @@ proc mos_row {row type w l x y strap strap_y groups source drains gates} {
             lappend reach($gate) $cx
             for {set i 0} {$i <= $nf} {incr i} {
                 set sx [strip_x $cx $l $nf $i]
-                set is_source [expr {($i + $first) % 2 == 0}]
-                set net [expr {$is_source ? $source : $drain}]
+                if {[llength $drain] > 1} {
+                    set net [lindex $drain $i]
+                    set is_source [expr {$net eq $source}]
+                } else {
+                    set is_source [expr {($i + $first) % 2 == 0}]
+                    set net [expr {$is_source ? $source : $drain}]
+                }
                 if {$is_source && $on_rail} {
                     rect metal1 [expr {$sx - 0.13}] $y [expr {$sx + 0.13}] $strap_y
+                } elseif {$net in $outer} {
+                    rect metal1 [expr {$sx - 0.13}] $y [expr {$sx + 0.13}] $track_y($net)
+                    via1 $sx $track_y($net)
+                    lappend reach($net) $sx
                 } else {
                     via1 $sx $track_y($net)
                     lappend reach($net) $sx
@@ -282,16 +298,35 @@ proc tia_inverters {y_pmos y_nmos strap_vdd strap_vss} {
 # ------------------------------------------------------------------------------
 # Common-mode sinks
 # ------------------------------------------------------------------------------
-# Unit fingers of the two rails alternate, with a dummy finger at each end.
+# Each group holds two strings of two units in series, vss sink in sink vss,
+# so the input strip is shared and the row ends on vss. Groups of the two
+# rails alternate in two rows, A B A B A under B A B A B, with a dummy finger
+# at each end. The gates face each other between the rows, and the inner
+# nodes of the strings run on tracks beside the straps. The track order turns
+# over from one row to the other, so each input lies once beside the gates
+# and once beside its own inner node.
 
-proc cm_sinks {y strap_vss} {
+proc cm_sinks {y_low y_high strap_low strap_high} {
     global sink_w sink_l sink_nf
-    set groups [list {1 dummy}]
-    for {set i 0} {$i < $sink_nf} {incr i} {
-        lappend groups {1 nbias inp} {1 nbias inn}
+    set rails {{inp sink_p} {inn sink_n}}
+    foreach {row y strap strap_y first} [list \
+            sink_low  $y_low  -1 $strap_low  0 \
+            sink_high $y_high  1 $strap_high 1] {
+        set groups [list {1 dummy}]
+        set inputs {}
+        set sinks  {}
+        for {set i 0} {$i < $sink_nf / 2} {incr i} {
+            lassign [lindex $rails [expr {($i + $first) % 2}]] input sink
+            lappend groups [list 4 nbias [list vss $sink $input $sink vss]]
+            if {$input ni $inputs} {
+                lappend inputs $input
+                lappend sinks $sink
+            }
+        }
+        lappend groups {1 dummy}
+        mos_row $row nmos $sink_w $sink_l 0 $y $strap $strap_y $groups vss \
+            $inputs {nbias} $sinks
     }
-    lappend groups {1 dummy}
-    mos_row sink nmos $sink_w $sink_l 0 $y -1 $strap_vss $groups vss {inp inn} {nbias}
 }
 
 # ------------------------------------------------------------------------------
@@ -367,12 +402,14 @@ proc la_loads2 {y x_n x_p} {
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
-# Rows from the bottom: Rf, PMOS, NMOS, sinks, three tail rows, the two pairs
-# and the loads. Metal1 runs in the devices, Metal2 along the rows and Metal3
-# between them. The TIA outputs climb to the LA on Metal4, which couples less
-# to the rows they pass. Each rail keeps its verticals on its own side of the
-# axis, and nbias runs on the axis from the sinks to the tails only, so the
-# TIA inputs never cross it.
+# Rows from the bottom: Rf, PMOS, NMOS, two sink rows, three tail rows, the
+# two pairs and the loads. Metal1 runs in the devices, Metal2 along the rows
+# and Metal3 between them. The TIA outputs climb to the LA on Metal4, which
+# couples less to the rows they pass. Each rail keeps its verticals on its own
+# side of the axis. nbias runs on the axis from the gates between the sink
+# rows to the tails, so each TIA input crosses it once, on Metal2 over the
+# upper sink row, and reaches the sinks by a Metal3 line at the outer end of
+# the rows, beyond the ends of the gate tracks.
 
 proc core {} {
     global tia_pmos_w tia_nmos_w sink_w tail1_w tail2_w pair1_w pair2_w
@@ -384,9 +421,10 @@ proc core {} {
     set y_pmos      [expr {$strap_vdd + $tia_pmos_w / 2.0 + 0.95}]
     set y_nmos      [expr {$y_pmos + ($tia_pmos_w + $tia_nmos_w) / 2.0 + 1.7}]
     set strap_tia   [expr {$y_nmos + $tia_nmos_w / 2.0 + 0.95}]
-    set y_sink      [expr {$strap_tia + $sink_w / 2.0 + 0.95}]
-    set y_nbias_low [expr {$y_sink + $sink_w / 2.0 + 0.55}]
-    set y_tail_low  [expr {$y_nbias_low + $::track_pitch + $tail1_w / 2.0 + 0.55}]
+    set y_sink_low  [expr {$strap_tia + $sink_w / 2.0 + 1.85}]
+    set y_sink_high [expr {$y_sink_low + $sink_w + 1.7}]
+    set strap_sink  [expr {$y_sink_high + $sink_w / 2.0 + 1.85}]
+    set y_tail_low  [expr {$strap_sink + 0.8 + $tail1_w / 2.0 + 0.55}]
     set strap_tail  [expr {$y_tail_low + $tail1_w / 2.0 + 0.95}]
     set y_tail_high [expr {$strap_tail + $tail1_w / 2.0 + 0.95}]
     set y_nbias_top [expr {$y_tail_high + $tail1_w / 2.0 + 0.55}]
@@ -401,7 +439,7 @@ proc core {} {
     # Devices
     set rf_ends [feedback_resistors $y_rf $strap_rf]
     tia_inverters $y_pmos $y_nmos $strap_vdd $strap_tia
-    cm_sinks $y_sink $strap_tia
+    cm_sinks $y_sink_low $y_sink_high $strap_tia $strap_sink
     la_stage1 $y_tail_low $y_tail_high $strap_tail $y_pair1 $strap_pair
     set x_gap   [expr {$::track(pair1,width) / 2.0 + 1.0}]
     set x_pair2 [expr {$x_gap + 1.0 + ($::pair2_nf * ($::pair2_l + $::finger_space) + 0.3) / 2.0}]
@@ -415,13 +453,16 @@ proc core {} {
     strap vss $strap_rf   -$edge $edge p
     strap vdd $strap_vdd  -$edge $edge n
     strap vss $strap_tia  -$edge $edge p
+    strap vss $strap_sink -$edge $edge p
     strap vss $strap_tail -$edge $edge p
     strap vss $strap_pair -$edge $edge p
     strap vdd $strap_top  -$edge $edge none
     foreach side {-1 1} {
         set x [expr {$side * ($edge - 0.3)}]
         vwire metal3 $x $strap_rf $strap_pair
-        foreach y [list $strap_rf $strap_tia $strap_tail $strap_pair] { via2 $x $y }
+        foreach y [list $strap_rf $strap_tia $strap_sink $strap_tail $strap_pair] {
+            via2 $x $y
+        }
         set x [expr {$side * ($edge - 1.0)}]
         vwire metal3 $x $strap_vdd $strap_top
         foreach y [list $strap_vdd $strap_top] { via2 $x $y }
@@ -430,10 +471,11 @@ proc core {} {
     # TIA inputs and outputs
     set x_rf  [expr {0.5 * $resistor_pitch}]
     lassign $rf_ends rf_low rf_high
+    set x_sink_end [expr {$::track(sink_low,width) / 2.0 - 0.84}]
     foreach {side input output} {-1 inp tiap 1 inn tian} {
         set x_in   [expr {$side * $x_rf}]
-        set x_out  [expr {$side * 2.0}]
-        set x_sink [expr {$side * 3.0}]
+        set x_out  [expr {$side * ($x_rf + 1.0)}]
+        set x_sink [expr {$side * $x_sink_end}]
         via2 $x_in $rf_high
         vwire metal3 $x_in $rf_high [tap_track pmos $input $x_in]
         hwire metal2 $rf_low $x_in $x_out
@@ -444,15 +486,24 @@ proc core {} {
             via3 $x_out $top
         }
         vwire metal4 $x_out $rf_low $top
-        name_net $output metal4 $x_out [expr {$y_sink + 1.5}]
-        vwire metal3 $x_sink [tap_track pmos $input $x_sink] [tap_track sink $input $x_sink]
+        name_net $output metal4 $x_out [expr {$y_sink_low + 1.5}]
+        tap_track sink_low $input $x_sink
+        vwire metal3 $x_sink [tap_track pmos $input $x_sink] \
+            [tap_track sink_high $input $x_sink]
         set y_port [lindex $::track(pmos,$input) 0]
         hwire metal2 $y_port 0 [expr {$side * $edge}]
         name_net $input metal2 [expr {$side * ($edge - 0.2)}] $y_port
     }
 
+    # Inner nodes of the sink strings
+    foreach {side net} {-1 sink_p 1 sink_n} {
+        set x [expr {$side * 9.0}]
+        vwire metal3 $x [tap_track sink_low $net $x] [tap_track sink_high $net $x]
+    }
+
     # Bias on the axis
-    vwire metal3 0 [tap_track sink nbias 0] [tap_track tail1_high nbias 0]
+    vwire metal3 0 [tap_track sink_low nbias 0] [tap_track tail1_high nbias 0]
+    tap_track sink_high nbias 0
     tap_track tail1_low nbias 0
     name_net nbias metal3 0 $strap_tail
 
