@@ -7,9 +7,9 @@ SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS   := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG     := signoff/brurx.toml
 
-.PHONY: all netlists unit signoff test channel pending plots clean
+.PHONY: all netlists layout layout-png unit signoff test channel pending plots clean crossings mismatch
 
-all: netlists build/selftest/brurx_selftest.vvp
+all: netlists layout build/selftest/brurx_selftest.vvp
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -28,6 +28,28 @@ build/netlist/%.spice: schematics/%.sch
 .NOTPARALLEL: netlists
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# Magic runs inside build/layout, where it leaves its generated cells, and
+# extblock.py adds the EXTBlock that Magic leaves off rppd.
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/afe.gds
+
+build/layout/afe.gds: layout/afe.tcl layout/extblock.py
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/afe.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s build/layout/afe_magic.gds || { cat build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/afe_magic.gds $@
+
+layout-png: build/layout/afe.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/afe.gds doc/afe_layout.png
+
+# ------------------------------------------------------------------------------
 # Self-test logic
 # ------------------------------------------------------------------------------
 # The selftest deck runs this through d_cosim and Icarus.
@@ -43,8 +65,13 @@ build/selftest/brurx_selftest.vvp: rtl/brurx_selftest.sv
 unit:
 	python3 -m tests.run
 
+# Every configuration is signed off whole, one after the other, and the
+# target fails if any of them fails.
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all unit signoff
 
@@ -53,6 +80,41 @@ channel: all
 
 pending:
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Recorded self-test cases
+# ------------------------------------------------------------------------------
+# These run outside CI, at tt and ss_cold, and their results are recorded with
+# their failures. selftest-dc holds test_en low for 24.5 cycles with 1 uA of
+# differential current of each sign on the diodes. selftest-bridge sets every
+# bridge to the logic to 0.1 ns and to 0.85 ns.
+
+selftest-dc: all
+	signoff sim $(CONFIG) selftest -j 2 --corner tt,ss_cold --at enable_time=30.625n \
+	    --at dc_current=1u,-1u --out build/selftest_dc
+
+selftest-bridge: all
+	signoff sim $(CONFIG) selftest -j 2 --corner tt,ss_cold --at bridge_delay=100p,850p \
+	    --out build/selftest_bridge
+
+# ------------------------------------------------------------------------------
+# Mismatch at the sensitivity limit
+# ------------------------------------------------------------------------------
+# channel_prbs at 8 uA pp and 10 uA background, at tt, over ten fixed seeds of
+# mismatch, outside CI. signoff also runs the nominal case first. The count of
+# seeds with errors, and of runs that gave no count, is printed and recorded in
+# doc/mismatch.txt. MISMATCH_FLAGS=--schematic keeps the schematic of a drawn
+# block.
+
+MISMATCH_SEEDS := 10
+MISMATCH_FLAGS ?=
+
+mismatch: all
+	-signoff sim $(CONFIG) channel_prbs -j 2 --corner tt --at ipp=8u --at ibg=10u \
+	    --samples $(MISMATCH_SEEDS) $(MISMATCH_FLAGS) --out build/mismatch
+	python3 -m benches.mismatch build/mismatch $(MISMATCH_SEEDS) doc/mismatch.txt \
+	    "channel_prbs at tt, 8 uA pp, 10 uA background, $(MISMATCH_SEEDS) fixed seeds of mismatch" \
+	    "netlist: $(if $(findstring --schematic,$(MISMATCH_FLAGS)),schematic,as configured)" ""
 
 clean:
 	rm -rf build
@@ -71,3 +133,16 @@ plots: all
 	done
 	signoff sim $(CONFIG) channel_prbs --corner tt --out build/plots/channel
 	$(PLOT_PYTHON) doc/plots.py build/plots doc
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges
+# ------------------------------------------------------------------------------
+# The shortest bench of each block at the crossings of process, supply,
+# temperature and passives, outside CI. The figures land in
+# build/crossings/runs/spec/values.csv.
+
+CROSSING_BENCHES := tia_ac tia_stb la_headroom startup injector slicer_timing channel_prbs
+
+crossings: all
+	python3 -m benches.crossings
+	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings/runs

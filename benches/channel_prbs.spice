@@ -11,12 +11,14 @@
 * Conditions
 * ------------------------------------------------------------------------------
 * phase places the rising clock edge inside each bit, after the delay of the
-* front end. It is one value for every corner.
+* front end. It is one value for every corner, placed so that the slicer's
+* edge keeps clear of the LA zero crossings on both sides at every corner, as
+* the sample_setup and sample_hold rows check.
 
 .param vdd   = 1.2
 .param ipp   = 20u
 .param ibg   = 10u
-.param phase = 0.75n
+.param phase = 0.875n
 
 * ------------------------------------------------------------------------------
 * Supply, reference and controls
@@ -55,13 +57,13 @@ cdout     dout 0 10f
 .csparam supply     = {vdd}
 
 .control
-save v(dout) v(xrx.q) v(xrx.clk_buf) v(xrx.lap) v(xrx.lan) i(vsupply)
+save v(dout) v(xrx.q) v(xrx.clk_buf) v(xrx.clk_sample) v(xrx.lap) v(xrx.lan) i(vsupply)
 tran 2p $&stop_time
 meas tran supply_current avg i(vsupply) from=$&from_time to=$&stop_time
 let power = -supply_current*supply*1000
 echo "power_mw = $&power"
 wrdata channel_prbs.dat v(dout) v(xrx.q) v(xrx.clk_buf)
-wrdata channel_prbs_la.dat v(xrx.lap)-v(xrx.lan)
+wrdata channel_prbs_la.dat v(xrx.lap)-v(xrx.lan) v(xrx.clk_sample)
 .endc
 
 .end

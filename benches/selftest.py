@@ -71,11 +71,11 @@ def port_delays(time, bench_clock, clock, dout, vdd):
 
 
 def figures(path, vdd):
-    time, waves = read_wrdata(path, ["lap", "lan", "clock", "data", "bench_clock", "dout"])
+    time, waves = read_wrdata(path, ["lap", "lan", "clock", "data", "bench_clock", "dout", "sample_clock"])
     difference = [positive - negative for positive, negative in zip(waves["lap"], waves["lan"])]
     buffer_ns, dout_min_ns, dout_max_ns = port_delays(time, waves["bench_clock"], waves["clock"], waves["dout"], vdd)
     return {
-        "sample_ui":       sample_position(time, difference, waves["clock"], waves["data"], vdd),
+        "sample_ui":       sample_position(time, difference, waves["sample_clock"], waves["data"], vdd),
         "clock_buffer_ns": buffer_ns,
         "dout_min_ns":     dout_min_ns,
         "dout_max_ns":     dout_max_ns,

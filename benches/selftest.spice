@@ -12,23 +12,38 @@
 * The logic needs 2 release cycles, 16 of hold-off, 18 to lock at the loop
 * latency and start comparing, and 127 compared bits before test_pass can
 * rise. The run stops about 20 cycles after that, and the outputs are read
-* 1 ns before the end. rst_n rises half a cycle away from the clock edges.
+* 1 ns before the end. rst_n rises half a cycle away from the clock edges,
+* and so must test_en when it rises late. The logic starts at the later of
+* the two.
 
 .param vdd           = 1.2
 .param unit_interval = 1.25n
 .param release       = {12.5*unit_interval}
-.param stop_time     = {release + 185*unit_interval}
+
+* ------------------------------------------------------------------------------
+* Recorded cases
+* ------------------------------------------------------------------------------
+* The defaults give the sign-off run. enable_time above zero holds test_en low
+* until then, and dc_current puts a differential current on the diodes for
+* the whole run (positive on rail p). bridge_delay is the delay of every
+* bridge to and from the logic.
+
+.param enable_time   = 0
+.param dc_current    = 0
+.param bridge_delay  = 100p
+.param enable_level  = {enable_time > 0 ? 0 : vdd}
+.param stop_time     = {max(release, enable_time) + 185*unit_interval}
 .param read_time     = {stop_time - 1n}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and controls
 * ------------------------------------------------------------------------------
-* test_en is high from the start, so the injector's sink is steered from the
-* first edge and only rst_n starts the test.
+* test_en is high from the start unless enable_time is set, so the injector's
+* sink is steered from the first edge and only rst_n starts the test.
 
 vsupply   vdd 0           {vdd}
 iref      vdd iref        20u
-vtest     test_source 0   {vdd}
+vtest     test_source 0   pwl(0 {enable_level} {enable_time+1p} {enable_level} {enable_time+51p} {vdd})
 rtest     test_source test_en 50
 vreset    reset_source 0  pwl(0 0 {release} 0 {release+50p} {vdd})
 rreset    reset_source rst_n 50
@@ -41,12 +56,13 @@ vclock    clock_source 0  pulse(0 {vdd} {unit_interval-25p} 50p 50p {unit_interv
 rclock    clock_source clk 50
 
 * ------------------------------------------------------------------------------
-* Dark diodes
+* Diodes, dark unless dc_current is set
 * ------------------------------------------------------------------------------
 
-vdark     dark 0          0
-xdiodep   inp 0 dark      photodiode
-xdioden   inn 0 dark      photodiode
+vlightp   lightp 0        {max(dc_current, 0)/0.56}
+vlightn   lightn 0        {max(-dc_current, 0)/0.56}
+xdiodep   inp 0 lightp    photodiode
+xdioden   inn 0 lightn    photodiode
 
 * ------------------------------------------------------------------------------
 * Channel
@@ -76,10 +92,10 @@ aout      [logic_pass logic_error7 logic_error6 logic_error5 logic_error4
 +          logic_error3 logic_error2 logic_error1 logic_error0]
 +         [pass error7 error6 error5 error4 error3 error2 error1 error0]  output_bridge
 
-.model clock_bridge   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-.model data_bridge    adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
+.model clock_bridge   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={bridge_delay} fall_delay={bridge_delay}
+.model data_bridge    adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay={bridge_delay} fall_delay={bridge_delay}
 .model output_bridge  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
-.model selftest_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/selftest/brurx_selftest.vvp"] delay=100p
+.model selftest_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/selftest/brurx_selftest.vvp"] delay={bridge_delay}
 
 * ------------------------------------------------------------------------------
 * Run
@@ -91,7 +107,7 @@ aout      [logic_pass logic_error7 logic_error6 logic_error5 logic_error4
 
 .control
 save v(pass) v(error7) v(error6) v(error5) v(error4) v(error3) v(error2) v(error1) v(error0)
-+    v(xrx.lap) v(xrx.lan) v(xrx.clk_buf) v(xrx.tx_data) v(clk) v(dout)
++    v(xrx.lap) v(xrx.lan) v(xrx.clk_buf) v(xrx.tx_data) v(clk) v(dout) v(xrx.clk_sample)
 tran 10p $&stop_time
 meas tran pass_level   find v(pass)   at=$&read_time
 meas tran error7_level find v(error7) at=$&read_time
@@ -110,7 +126,7 @@ let errors = 128*(error7_level gt low) + 64*(error6_level gt low) + 32*(error5_l
 +          + 2*(error1_level gt low) + (error0_level gt low)
 echo "pass = $&pass"
 echo "errors = $&errors"
-wrdata selftest.dat v(xrx.lap) v(xrx.lan) v(xrx.clk_buf) v(xrx.tx_data) v(clk) v(dout)
+wrdata selftest.dat v(xrx.lap) v(xrx.lan) v(xrx.clk_buf) v(xrx.tx_data) v(clk) v(dout) v(xrx.clk_sample)
 .endc
 
 .end

@@ -16,7 +16,7 @@
 .param vdd   = 1.2
 .param ipp   = 8u
 .param ibg   = 10u
-.param phase = 0.75n
+.param phase = 0.875n
 
 * ------------------------------------------------------------------------------
 * Supply, reference and controls
@@ -53,9 +53,9 @@ cdout     dout 0 10f
 .csparam stop_time = {pattern_stop}
 
 .control
-save v(xrx.q) v(xrx.clk_buf)
+save v(xrx.q) v(xrx.clk_sample)
 tran 2p $&stop_time
-wrdata slicer_timing.dat v(xrx.q) v(xrx.clk_buf)
+wrdata slicer_timing.dat v(xrx.q) v(xrx.clk_sample)
 .endc
 
 .end

@@ -103,11 +103,12 @@ reference.
      - Devices
      - Operating point
    * - tia
-     - inverter of 12 um / 0.13 um NMOS and 36 um / 0.13 um PMOS, rppd Rf of
-       4.0 kOhm, sink of 10 um / 1 um
+     - inverter of 12 um / 0.13 um NMOS (4 fingers) and 36 um / 0.13 um PMOS
+       (8 fingers), rppd Rf of 4.0 kOhm at 1 um by 15.1 um, sink of ten
+       strings of two 2 um / 1 um units in series
      - 0.39 mA in the inverter, 50 uA in the sink
    * - la
-     - stage 1 pair 50 um / 0.35 um with 850 Ohm loads, stage 2 pair
+     - stage 1 pair 50 um / 0.35 um (8 fingers) with 850 Ohm loads, stage 2 pair
        28 um / 0.25 um with 2.7 kOhm loads
      - tails of 600 uA and 300 uA
    * - slicer
@@ -117,7 +118,7 @@ reference.
      - sink of 1.58 um / 1 um, three steering switches of 2 um / 0.13 um
      - 8 uA
    * - bias
-     - diode of 4 um / 1 um, 5.2 kOhm rppd filter on nbias
+     - diode of 4 um / 1 um, 1.3 kOhm rppd filter on nbias
      - 20 uA
 
 4 Performance

@@ -138,25 +138,29 @@ C {devices/lab_pin.sym} -1080 250 0 0 {name=l76 lab=vdd}
 T {matched to M25} -1060 230 0 0 0.2 0.2 {}
 T {NAND SR latch, set by set_n low and reset by reset_n low.
 Both are high during reset, so q holds for the whole cycle.} 800 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -50 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {The first buffer of the other side also pulls each NAND stack down, beside the holding NMOS.
+A reset then drops q in one stage instead of waiting for qb through the other NAND.
+Series with M14 keeps q still past the flop hold at ff_cold.} 800 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -50 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -20 0 0 {name=l77 lab=q}
 C {devices/lab_pin.sym} 820 -80 0 0 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 780 -50 0 0 {name=l79 lab=set_n}
 C {devices/lab_pin.sym} 820 -50 0 0 {name=l80 lab=vdd}
-T {NAND pull-up, 1u drives
-the flop in about 70 ps at ss_hot} 840 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -50 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {set pull-up, 2u so q rises
+as fast as a reset drops it} 840 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -50 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -20 0 0 {name=l81 lab=q}
 C {devices/lab_pin.sym} 1020 -80 0 0 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 980 -50 0 0 {name=l83 lab=qb}
 C {devices/lab_pin.sym} 1020 -50 0 0 {name=l84 lab=vdd}
-T {holding pull-up, as M12} 1040 -70 0 0 0.2 0.2 {}
+T {holding pull-up, narrow so a reset
+fights little of it} 1040 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l85 lab=q}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l86 lab=set_mid}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l87 lab=set_n}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l88 lab=vss}
-T {series pull-down, as wide as the pull-up,
+T {series pull-down,
 set input next to the output so a set acts fast} 840 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l89 lab=set_mid}
@@ -164,13 +168,13 @@ C {devices/lab_pin.sym} 820 280 0 0 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l91 lab=qb}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l92 lab=vss}
 T {holding pull-down, as M14} 840 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -50 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -50 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -20 0 0 {name=l93 lab=qb}
 C {devices/lab_pin.sym} 1320 -80 0 0 {name=l94 lab=vdd}
 C {devices/lab_pin.sym} 1280 -50 0 0 {name=l95 lab=reset_n}
 C {devices/lab_pin.sym} 1320 -50 0 0 {name=l96 lab=vdd}
 T {matched to M12} 1340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -50 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -50 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -20 0 0 {name=l97 lab=qb}
 C {devices/lab_pin.sym} 1520 -80 0 0 {name=l98 lab=vdd}
 C {devices/lab_pin.sym} 1480 -50 0 0 {name=l99 lab=q}
@@ -188,6 +192,19 @@ C {devices/lab_pin.sym} 1320 280 0 0 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 1280 250 0 0 {name=l107 lab=q}
 C {devices/lab_pin.sym} 1320 250 0 0 {name=l108 lab=vss}
 T {matched to M15} 1340 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l127 lab=set_mid}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l128 lab=vss}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l129 lab=buf_n}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l130 lab=vss}
+T {pull-down of q on a reset, beside M15,
+so q need not wait for qb} 840 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 370 0 0 {name=l131 lab=reset_mid}
+C {devices/lab_pin.sym} 1320 430 0 0 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 1280 400 0 0 {name=l133 lab=buf_p}
+C {devices/lab_pin.sym} 1320 400 0 0 {name=l134 lab=vss}
+T {matched to M28} 1340 380 0 0 0.2 0.2 {}
 T {estimated wire loads} -200 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -200 600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} -200 570 0 0 {name=l109 lab=inp}

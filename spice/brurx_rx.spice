@@ -10,21 +10,34 @@
 
 xbias     iref nbias vdd vss                              bias
 xafe      inp inn tiap tian lap lan nbias vdd vss         afe
-xslicer   lap lan clk_buf q qb vdd vss                    slicer
+xslicer   lap lan clk_sample q qb vdd vss                 slicer
 xinjector inp inn tx_data test_en nbias vdd vss           injector
 
 * ------------------------------------------------------------------------------
 * Clock buffer
 * ------------------------------------------------------------------------------
+* The slicer samples eight inverters after the buffered clock that launches the
+* injected data. The delay of the chain grows at the slow corners as the delay
+* of the injector, TIA and LA does, so the self-test samples near the middle of
+* the injected data at every corner.
 
 xclk1     clk_n clk vdd vss                               sg13g2_inv_1
 xclk2     clk_buf clk_n vdd vss                           sg13g2_inv_4
+xdelay1   clk_delay1 clk_buf vdd vss                      sg13g2_inv_1
+xdelay2   clk_delay2 clk_delay1 vdd vss                   sg13g2_inv_1
+xdelay3   clk_delay3 clk_delay2 vdd vss                   sg13g2_inv_1
+xdelay4   clk_delay4 clk_delay3 vdd vss                   sg13g2_inv_1
+xdelay5   clk_delay5 clk_delay4 vdd vss                   sg13g2_inv_1
+xdelay6   clk_delay6 clk_delay5 vdd vss                   sg13g2_inv_1
+xdelay7   clk_delay7 clk_delay6 vdd vss                   sg13g2_inv_1
+xdelay8   clk_sample clk_delay7 vdd vss                   sg13g2_inv_4
 
 * ------------------------------------------------------------------------------
 * Retiming
 * ------------------------------------------------------------------------------
 * The SR latch changes only after the next decision resolves, so dout is taken
-* on the following rising edge with a full cycle of setup.
+* on the following rising edge of the buffered clock with most of a cycle of
+* setup.
 
 xdout     dout clk_buf q vdd vdd vss                      sg13g2_dfrbpq_1
 xtx       tx_data clk_buf tx_bit vdd vdd vss              sg13g2_dfrbpq_1

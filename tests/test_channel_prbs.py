@@ -7,6 +7,7 @@ import tempfile
 import unittest
 
 from benches import channel_prbs, prbs7
+from tests import signals
 
 VDD  = 1.2
 UI   = prbs7.UNIT_INTERVAL
@@ -28,8 +29,11 @@ def ramp(time, events, start_level):
     return [value * VDD for value in values]
 
 
-def channel(phase=0.6 * UI, latency=2, flipped=(), q_delay=0.3 * UI, q_delays=None):
-    """A clean channel: edges at phase into each bit; q after the edge of its bit, dout a bit later."""
+def channel(phase=0.6 * UI, latency=2, flipped=(), q_delay=0.3 * UI, q_delays=None, la_delays=(0.3,), sample_delay=0.0):
+    """A clean channel: edges at phase into each bit; q after the edge of its bit, dout a bit later.
+
+    The LA output crosses zero la_delays UI after the edge before each change of the bit, in turn, and the
+    slicer's clock follows the buffered clock by sample_delay."""
     bits = prbs7.stream()
     stop = prbs7.stop_time() + 3 * UI
     time = [index * STEP for index in range(int(stop / STEP))]
@@ -37,8 +41,11 @@ def channel(phase=0.6 * UI, latency=2, flipped=(), q_delay=0.3 * UI, q_delays=No
     for index in range(len(bits) + 3):
         edge = prbs7.bit_start(index) + phase
         clock_events += [(edge, 1), (edge + UI / 2, 0)]
-    q_events, dout_events = [], []
+    q_events, dout_events, la_events = [], [], []
     for index, bit in enumerate(bits):
+        if index and bit != bits[index - 1]:
+            edge = prbs7.bit_start(index - 1) + phase
+            la_events.append((edge + la_delays[len(la_events) % len(la_delays)] * UI - signals.EDGE / 2, bit))
         received = bit ^ (index - prbs7.PREAMBLE in flipped)
         edge = prbs7.bit_start(index) + phase
         delay = q_delays[index % len(q_delays)] if q_delays else q_delay
@@ -49,14 +56,18 @@ def channel(phase=0.6 * UI, latency=2, flipped=(), q_delay=0.3 * UI, q_delays=No
         "dout":  ramp(time, dout_events, bits[0]),
         "q":     ramp(time, q_events, bits[0]),
         "clock": clock,
+        "la":    signals.ramp(time, la_events, bits[0], -0.4, 0.4),
+        "sample_clock": ramp(time, [(moment + sample_delay, level) for moment, level in clock_events], 0),
     }
 
 
 def write(folder, time, waves):
-    path = pathlib.Path(folder) / "channel_prbs.dat"
+    folder = pathlib.Path(folder)
     rows = [" ".join(f"{time[i]:.6e} {waves[name][i]:.6e}" for name in ("dout", "q", "clock")) for i in range(len(time))]
-    path.write_text("\n".join(rows) + "\n")
-    return path
+    (folder / "channel_prbs.dat").write_text("\n".join(rows) + "\n")
+    rows = [" ".join(f"{time[i]:.6e} {waves[name][i]:.6e}" for name in ("la", "sample_clock")) for i in range(len(time))]
+    (folder / "channel_prbs_la.dat").write_text("\n".join(rows) + "\n")
+    return folder
 
 
 class ErrorCount(unittest.TestCase):
@@ -118,24 +129,91 @@ class Retiming(unittest.TestCase):
             self.assertAlmostEqual(hold, (0.2 * UI - channel_prbs.FLOP_HOLD) * 1e9, delta=0.02)
 
 
+class SamplingWindow(unittest.TestCase):
+    def windows(self, **options):
+        with tempfile.TemporaryDirectory() as folder:
+            result = channel_prbs.figures(write(folder, *channel(**options)), VDD)
+        return result["sample_setup_ui"], result["sample_hold_ui"]
+
+    def test_known_window(self):
+        setup, hold = self.windows(la_delays=(0.3,))
+        self.assertAlmostEqual(setup, 0.7, delta=0.01)
+        self.assertAlmostEqual(hold, 0.3, delta=0.01)
+
+    def test_late_crossing_moves_hold_up_and_setup_down(self):
+        setup, hold = self.windows(la_delays=(0.85,))
+        self.assertAlmostEqual(setup, 0.15, delta=0.01)
+        self.assertAlmostEqual(hold, 0.85, delta=0.01)
+
+    def test_edges_are_those_of_the_slicer_clock(self):
+        setup, hold = self.windows(la_delays=(0.4,), sample_delay=0.1 * UI)
+        self.assertAlmostEqual(setup, 0.7, delta=0.01)
+        self.assertAlmostEqual(hold, 0.3, delta=0.01)
+
+    def test_worst_is_taken_in_either_order(self):
+        for delays in ((0.2, 0.6), (0.6, 0.2)):
+            setup, hold = self.windows(la_delays=delays)
+            self.assertAlmostEqual(setup, 0.4, delta=0.01)
+            self.assertAlmostEqual(hold, 0.2, delta=0.01)
+
+    def test_crossings_outside_the_compared_bits_are_left_out(self):
+        time, waves = channel(la_delays=(0.4,))
+        glitch = prbs7.bit_start(4) + 0.6 * UI + 0.05 * UI
+        waves["la"] = [-value if glitch <= moment < glitch + 0.02 * UI else value for moment, value in zip(time, waves["la"])]
+        with tempfile.TemporaryDirectory() as folder:
+            result = channel_prbs.figures(write(folder, time, waves), VDD)
+        self.assertAlmostEqual(result["sample_hold_ui"], 0.4, delta=0.01)
+
+
 class BadInput(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaises(channel_prbs.MeasureError):
-            channel_prbs.figures("/nonexistent/channel_prbs.dat", VDD)
+            channel_prbs.figures("/nonexistent", VDD)
+
+    def test_missing_la_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, *channel())
+            (pathlib.Path(folder) / "channel_prbs_la.dat").unlink()
+            with self.assertRaises(channel_prbs.MeasureError):
+                channel_prbs.figures(folder, VDD)
+
+    def test_garbled_la_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, *channel())
+            with open(pathlib.Path(folder) / "channel_prbs_la.dat", "a") as file:
+                file.write("1e-6 0.3 1e-6 0.1 1e-6\n")
+            with self.assertRaises(channel_prbs.MeasureError):
+                channel_prbs.figures(folder, VDD)
+
+    def test_flat_slicer_clock_fails(self):
+        time, waves = channel()
+        waves["sample_clock"] = [0.0] * len(time)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(channel_prbs.MeasureError):
+                channel_prbs.figures(write(folder, time, waves), VDD)
+
+    def test_flat_la_output_fails(self):
+        time, waves = channel()
+        waves["la"] = [0.4] * len(time)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(channel_prbs.MeasureError):
+                channel_prbs.figures(write(folder, time, waves), VDD)
 
     def test_garbled_line_fails(self):
         with tempfile.TemporaryDirectory() as folder:
+            write(folder, *channel())
             path = pathlib.Path(folder) / "channel_prbs.dat"
             path.write_text("0 0 0 0 0 0\n1e-9 0.1 1e-9 nan? 1e-9 0\n")
             with self.assertRaises(channel_prbs.MeasureError):
-                channel_prbs.figures(path, VDD)
+                channel_prbs.figures(folder, VDD)
 
     def test_short_line_fails(self):
         with tempfile.TemporaryDirectory() as folder:
+            write(folder, *channel())
             path = pathlib.Path(folder) / "channel_prbs.dat"
             path.write_text("0 0 0 0 0 0\n1e-9 0.1 1e-9 0\n")
             with self.assertRaises(channel_prbs.MeasureError):
-                channel_prbs.figures(path, VDD)
+                channel_prbs.figures(folder, VDD)
 
     def test_flat_clock_fails(self):
         time, waves = channel()

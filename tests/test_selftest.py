@@ -14,10 +14,11 @@ UI   = 1.25e-9
 STEP = 5e-12
 
 
-def loop(phase=0.35, phases=None, idle=20, offset=0.1 * UI, wake=(), glitch=(), sign=1, buffer=80e-12, dout_delays=(300e-12,)):
+def loop(phase=0.35, phases=None, idle=20, offset=0.1 * UI, wake=(), glitch=(), sign=1, buffer=80e-12, dout_delays=(300e-12,), sample_delay=0.0):
     """Clock edges at offset + k UI; data launched after idle bits crosses the slicer input phase UI after an edge.
 
-    The channel's clock pin leads the buffered clock by buffer, and dout follows a pin edge by dout_delays in turn."""
+    The channel's clock pin leads the buffered clock by buffer, and dout follows a pin edge by dout_delays in turn.
+    The slicer's clock follows the buffered clock by sample_delay."""
     bits = prbs7.sequence(160)
     count = idle + len(bits) + 4
     time = [index * STEP for index in range(int(count * UI / STEP))]
@@ -49,12 +50,13 @@ def loop(phase=0.35, phases=None, idle=20, offset=0.1 * UI, wake=(), glitch=(), 
         "data":  data,
         "bench_clock": ramp(time, pin_events, 0, 0.0, VDD),
         "dout":  ramp(time, dout_events, 1, 0.0, VDD),
+        "sample_clock": ramp(time, [(moment + sample_delay, level) for moment, level in clock_events], 0, 0.0, VDD),
     }
 
 
 def write(folder, time, waves):
     path = pathlib.Path(folder) / "selftest.dat"
-    names = ("lap", "lan", "clock", "data", "bench_clock", "dout")
+    names = ("lap", "lan", "clock", "data", "bench_clock", "dout", "sample_clock")
     rows = [" ".join(f"{time[i]:.6e} {waves[name][i]:.6e}" for name in names) for i in range(len(time))]
     path.write_text("\n".join(rows) + "\n")
     return path
@@ -74,6 +76,10 @@ class SamplePosition(unittest.TestCase):
 
     def test_centre_of_the_eye(self):
         self.assertAlmostEqual(position(phase=0.5), 0.5, delta=0.01)
+
+    def test_edges_are_those_of_the_slicer_clock(self):
+        self.assertAlmostEqual(position(phase=0.5, sample_delay=0.2 * UI), 0.3, delta=0.01)
+        self.assertAlmostEqual(position(phase=0.3, sample_delay=0.2 * UI), 0.1, delta=0.01)
 
     def test_clock_offset_does_not_matter(self):
         self.assertAlmostEqual(position(phase=0.3, offset=0.45 * UI), 0.3, delta=0.01)
@@ -131,14 +137,14 @@ class BadInput(unittest.TestCase):
     def test_garbled_line_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "selftest.dat"
-            path.write_text("0 0 0 0 0 0 0 0 0 0 0 0\n1e-9 0.1 1e-9 nan? 1e-9 0 1e-9 0 1e-9 0 1e-9 0\n")
+            path.write_text("0 0 0 0 0 0 0 0 0 0 0 0 0 0\n1e-9 0.1 1e-9 nan? 1e-9 0 1e-9 0 1e-9 0 1e-9 0 1e-9 0\n")
             with self.assertRaises(selftest.MeasureError):
                 selftest.figures(path, VDD)
 
     def test_short_line_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "selftest.dat"
-            path.write_text("0 0 0 0 0 0 0 0 0 0 0 0\n1e-9 0.1 1e-9 0\n")
+            path.write_text("0 0 0 0 0 0 0 0 0 0 0 0 0 0\n1e-9 0.1 1e-9 0\n")
             with self.assertRaises(selftest.MeasureError):
                 selftest.figures(path, VDD)
 
@@ -152,6 +158,13 @@ class BadInput(unittest.TestCase):
     def test_dead_slicer_input_fails(self):
         time, waves = loop()
         waves["lap"] = [value + 0.1 for value in waves["lan"]]
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(selftest.MeasureError):
+                selftest.figures(write(folder, time, waves), VDD)
+
+    def test_flat_slicer_clock_fails(self):
+        time, waves = loop()
+        waves["sample_clock"] = [0.0] * len(time)
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(selftest.MeasureError):
                 selftest.figures(write(folder, time, waves), VDD)
