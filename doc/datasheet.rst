@@ -124,12 +124,14 @@ reference.
 4 Performance
 =============
 
-Every figure below comes from the schematic with estimated wire loads, run by
-`signoff run signoff/brurx.toml` in CI, from the benches channel_prbs,
-tia_ac, tia_stb, startup, offset, selftest and injector, and from la_headroom
-and slicer_timing for the project rows. No layout has been drawn yet. The corners
-are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and
-ff_cold (1.32 V, -40 C), and the table gives the worst corner of each row.
+Every figure below comes from `signoff run signoff/brurx.toml`, run by make
+test on the sources of this release, from the benches channel_prbs, tia_ac,
+tia_stb, startup, offset, selftest and injector, and from la_headroom and
+slicer_timing for the project rows. The core afe is simulated from the
+netlist extracted from its drawn layout, and bias, injector and slicer from
+their schematics. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C),
+ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), and the table gives the
+worst corner of each row.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +154,7 @@ ff_cold (1.32 V, -40 C), and the table gives the worst corner of each row.
      - tt
    * - supply power
      - 8 mW
-     - 2.28 mW
+     - 2.33 mW
      - tt
    * - differential transimpedance
      - 68 dBOhm
@@ -160,7 +162,7 @@ ff_cold (1.32 V, -40 C), and the table gives the worst corner of each row.
      - ff_cold
    * - -3 dB bandwidth
      - 500 MHz
-     - 637 MHz
+     - 570 MHz
      - ss_cold
    * - input noise, 1 MHz to 1.2 GHz (estimate from .noise)
      - 0.8 uA
@@ -168,15 +170,15 @@ ff_cold (1.32 V, -40 C), and the table gives the worst corner of each row.
      - ss_hot
    * - TIA loop phase margin
      - 45 deg
-     - 65.8 deg
+     - 65.1 deg
      - ss_cold
    * - start-up after the supply ramp
      - 100 ns
-     - 80 ns
+     - 76.3 ns
      - ss_hot
    * - offset sigma, 30 samples
      - 2.5 uA
-     - 2.03 uA
+     - 0.993 uA
      - tt
    * - self-test pass, diodes dark
      - 1
@@ -202,32 +204,41 @@ The project adds its own rows for the design targets of the plan.
      - Corner
    * - LA stage-1 tail Vds - Vdsat, dark
      - 50 mV
-     - 82.8 mV
+     - 80.6 mV
      - ss_cold
    * - LA stage-2 tail Vds - Vdsat, dark
      - 100 mV
-     - 115.8 mV
+     - 115.6 mV
      - ss_hot
    * - SR latch settled after the edge
      - 450 ps
-     - 531 ps, not met
+     - 422 ps
      - ss_hot
    * - SR latch still after the edge
      - 100 ps
-     - 119 ps
+     - 106 ps
      - ff_cold
    * - sample position in the injected data
      - 0.3 UI
-     - 0.099 UI, not met
+     - 0.336 UI
+     - ff_cold
+   * - LA zero crossing to the next sampling edge
+     - 0.1 UI
+     - 0.446 UI
      - ss_cold
+   * - sampling edge to the next LA zero crossing
+     - 0.1 UI
+     - 0.401 UI
+     - ss_hot
 
 The curve below shows the differential transimpedance at the four corners,
-from `make plots`.
+from `make plots` on the schematic with estimated wire loads, before the
+core was drawn.
 
 .. image:: tia_zt.png
 
 The eye below shows the LA output at 8 uA pp and 10 uA of background at
-typical, from the channel_prbs run of `make plots`.
+typical, from the channel_prbs run of `make plots` on the same schematic.
 
 .. image:: la_eye.png
 
@@ -246,7 +257,54 @@ so the lock and the first compare come a few cycles later than the plan
 gives. The counts of the windows are LFSR counts, and test_errors is an 8-bit
 binary count.
 
-6 Open items
+6 Drawn core
+============
+
+The core afe, both TIAs and the LA, is drawn by layout/afe.tcl with Magic's
+generators for the kit's own devices, and make layout writes
+build/layout/afe.gds. The floorplan is mirrored about a vertical axis that
+carries nbias on Metal3. The TIA inverters of both rails share one NMOS row
+and one PMOS row in common centroid, the sinks of both rails alternate in two
+rows, and the two feedback resistors lie side by side between dummy strips.
+The LA stage-1 pair is drawn in common centroid between its tail and its
+loads, and stage 2 is mirrored about the axis. The picture below is rendered
+from the built GDS by make layout-png.
+
+.. image:: afe_layout.png
+
+The core measures 43.5 um by 69.2 um (3010.6 um2, afe.area_um2 of
+`signoff run signoff/afe.toml`). It passes the kit's KLayout DRC deck and
+matches its schematic in LVS. Every bench of the channel simulates the netlist
+that Magic extracts from it, with capacitance only. The table below gives the
+extracted capacitance of the TIA nodes, each to ground and to every other
+net, from the wiring bench, beside the estimates of the schematic that it
+replaces.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted
+     - Estimate
+   * - inp, inn
+     - 18.08 fF, 17.56 fF
+     - 3 fF
+   * - tiap, tian
+     - 21.89 fF, 20.83 fF
+     - 5 fF
+   * - inp to nbias, inn to nbias
+     - 3.19 fF, 3.21 fF
+     -
+   * - inp or inn to an LA output
+     - 0 fF
+     -
+
+The extracted devices carry pre_layout = 0, which drops part of the overlap
+capacitance that the schematic models. The tia_ac run at ss_cold gives
+570.3 MHz on the extracted core and 623.0 MHz on the schematic with no wire
+loads, so the wiring costs more bandwidth than the comparison alone shows.
+
+7 Open items
 ============
 
 The rows and parts not met or not built yet are listed in signoff/pending,

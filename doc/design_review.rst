@@ -39,7 +39,9 @@ covers it. The last column says plainly whether that test exists yet.
      - serious
      - Small unskewed inverter of about 0.4 mA at typical, feedback
        capacitance of at most 25 fF.
-     - Row tia_bw at every corner. tia_ac also prints cf_ff. They exist.
+     - Row tia_bw at every corner exists. tia_ac printed the feedback
+       capacitance cf_ff while it ran on the schematic, and no longer does,
+       since the extracted afe has no device of that name (finding 10).
    * - 3
      - Retiming. A falling-edge dout flop leaves no setup margin at ss_hot
        with the 5 % derate.
@@ -58,7 +60,7 @@ covers it. The last column says plainly whether that test exists yet.
        and the injector's sink stays on, steered to a dump at vdd.
      - Logic bench cases with the first bits complemented and with one error
        after bit 127 exist. The selftest run with a 1 uA dc differential
-       current of each sign before test_en does not exist yet.
+       current of each sign before test_en exists as make selftest-dc.
    * - 5
      - Loop latency across the d_cosim boundary. Default bridge delays of
        1 ns add a cycle, so a fixed-latency checker fails a good die.
@@ -67,9 +69,9 @@ covers it. The last column says plainly whether that test exists yet.
        brurx_rx by a kit flop, and a checker that locks to the latency (1 to
        6 cycles) at which 16 bits match.
      - Logic bench cases at latencies 1 to 6 and the selftest run at every
-       corner exist. selftest also prints sample_ui, which misses its 0.3 UI
-       budget at ss_hot and ss_cold. The run with bridge delays of 0.1 ns and
-       0.85 ns does not exist yet.
+       corner exist. selftest also prints sample_ui, held at 0.3 UI by a
+       project row. The run with bridge delays of 0.1 ns and 0.85 ns exists
+       as make selftest-bridge.
    * - 6
      - The self-test passes a dead channel. A zero seed or a split reset
        release locks the generator at zero, and an unknown dout compares as
@@ -100,9 +102,10 @@ covers it. The last column says plainly whether that test exists yet.
      - moderate
      - Run-time budgets of 3 core-minutes for channel_prbs, 4 for selftest
        and 0.5 a sample for offset.
-     - The CI log prints the run time of all benches together (500 s on
-       8 cores in the last run). Each bench's own run time is not printed
-       yet.
+     - The CI log prints the run time of all benches together. It was 500 s
+       on 8 cores on the schematic, and 1378 s in the make test run of the
+       channel on the extracted afe. Each bench's own run time is not
+       printed yet.
 
 2 Findings on the drawn core and the model
 ==========================================
@@ -199,3 +202,67 @@ covers it, and says whether that test exists yet.
        upper sink row.
      - The wiring bench prints the coupling of inp and inn to nbias and to the
        LA outputs. Noise and offset run on the extracted afe.
+
+3 Repairs of the first cut
+==========================
+
+The first cut that worked on the schematic was measured against the plan's
+budgets, and six faults were found. The table below gives each with its
+failing case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Offset sigma of 2.03 uA at tt against a budget of 1.3 uA. At 8 uA pp a
+       die at two sigma loses its errorless reception.
+     - serious
+     - The sinks are strings of two mirror units at four times the area, and
+       Rf is 1 um wide. The breakdown by device group is in the design
+       failures, Section 1.8.
+     - Row offset (0.993 uA on the extracted afe) exists. make mismatch runs
+       the channel at 8 uA pp over ten seeds, outside CI.
+   * - R2
+     - The sample position in the injected data was 0.099 UI at ss_cold and
+       the SR latch settled 531 ps after the edge at ss_hot.
+     - moderate
+     - The slicer samples eight kit inverters after the clock that launches
+       the injected data, and the SR latch's reset pulls the other NAND's
+       stack down directly.
+     - Project rows sample_ui and slicer_settle exist and are met.
+   * - R3
+     - One sampling phase serves every corner, and the LA output crossed
+       zero 0.14 UI before the sampling edge at ss_cold.
+     - moderate
+     - channel_prbs prints the least time from an LA zero crossing to the
+       next sampling edge and from the edge to the next crossing.
+     - Project rows sample_setup and sample_hold (0.1 UI at every corner)
+       exist.
+   * - R4
+     - Start-up took 80 ns at ss_hot against the 100 ns limit, and the drawn
+       nbias wire adds load.
+     - moderate
+     - The bias filter is 1.3 kOhm. The 20 uA reference charging the mirror
+       gates now sets the time.
+     - Row startup (76.25 ns at ss_hot on the extracted afe) exists. The
+       30 ns budget is not met.
+   * - R5
+     - tia_stb edited the tia subcircuit, which the extracted afe does not
+       have.
+     - serious
+     - The loop is broken at the tiap end of the one rppd between inp and
+       tiap, as finding 11 gives.
+     - Row tia_stability on the extracted afe exists.
+   * - R6
+     - The self-test runs of findings 4 and 5 were not recorded.
+     - moderate
+     - selftest takes bench parameters for a late test_en with a dc current
+       and for the bridge delay, whose defaults keep the signed-off run.
+     - make selftest-dc and make selftest-bridge exist, with their results in
+       the design failures, Section 4.2.

@@ -172,14 +172,21 @@ sink 1.58 um, which places the corners between 14.80 and 17.14 uA.
 2.5 Slicer settling at ss_hot
 -----------------------------
 
-The slicer_timing run of the sign-off, on the schematic, has the SR latch
-output settled 531 ps after the clock edge at ss_hot, against a budget of
-450 ps. Each rising edge pulls the slicer input common mode down by
-about 0.2 V through the output resistance of the LA, and regeneration is slow
-at 1.08 V and 125 C. Wider tail, wider latch, unskewed buffers and larger
-gates each came within about 10 ps of the present design. The dout flop still
-has 0.61 ns of setup margin at ss_hot, so the miss costs no error. It stays
-open.
+The slicer_timing run of the sign-off, on the schematic, had the SR latch
+output settled 533 ps after the clock edge at ss_hot, against a budget of
+450 ps. Wider tail, wider latch, unskewed buffers and larger gates each came
+within about 10 ps of that. A probe run then showed the slicer input at
+145 mV either way on every edge, so the LA limits even at 8 uA pp and the
+kickback does not bind. The latch nodes crossed half the supply 133 ps after
+the edge and set_n or reset_n fell at 280 ps, but q fell 80 ps later than it
+rose, because a reset waited for qb to switch through the other NAND and its
+series pull-down. Three attempts followed, each in hand runs of the deck at
+ss_hot and ff_cold. A direct pull-down of q and qb from the other side's
+buffer gave 414.5 ps but left q still for only 97.4 ps at ff_cold, against
+the 100 ps row. A pull-down into the stack beside the holding NMOS gave
+451.8 ps. The same with 0.5 um holding pull-ups and 2 um set pull-ups gave
+426.4 ps and 107.2 ps, and is kept. The slicer_timing runs on the extracted
+afe then gave 422.06 ps at ss_hot and 106.06 ps still at ff_cold.
 
 3 Self-test logic
 =================
@@ -250,12 +257,78 @@ about 13 loads.
 4.1 Sample position at the slow corners
 ---------------------------------------
 
-The selftest run of the sign-off, on the schematic with the logic through
-d_cosim, places the slicer's sampling edge 0.236 UI inside the open
-window of the injected data at ss_hot and 0.099 UI at ss_cold, against a
-budget of 0.3 UI. The injector, TIA and LA together delay the injected data
-by about 0.65 UI at ss_cold. The self-test still passes with no error at
-every corner. No fix has been tried yet.
+The selftest run on the schematic placed the slicer's sampling edge
+0.113 UI inside the open window of the injected data at ss_cold, against a
+budget of 0.3 UI. From the buffered clock edge, the launch flop took 114 ps
+at ff_cold and 282 ps at ss_cold, the injector 143 ps and 275 ps up to the
+crossing of the TIA inputs, the TIA 137 ps and 323 ps, and the LA 187 ps and
+210 ps, so the loop delay spreads by 0.41 UI. The injector switch turns on
+only near the top of its gate swing, because its source sits at about
+0.43 V at ss_cold. The attempts are listed below with their sample position
+at ss_cold and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold
+     - ff_cold
+     - Run
+   * - launch flop on the clock pin, 2 um injector PMOS, faster data inverter
+     - 0.217 UI
+     - 0.374 UI
+     - hand run, schematic
+   * - the same with a pass gate to balance the steering paths
+     - 0.178 UI
+     - 0.415 UI
+     - hand run, schematic
+   * - slicer clock four kit inverters after the buffered clock
+     - 0.293 UI
+     - 0.368 UI
+     - hand run, schematic
+   * - six inverters
+     - 0.299 UI
+     - 0.360 UI
+     - selftest, extracted afe
+   * - eight inverters, kept
+     - 0.367 UI
+     - 0.331 UI
+     - selftest, extracted afe
+
+The chain of kit inverters slows at the slow corners as the loop does, so
+the slicer now samples near the middle of the injected data at every
+corner. The dout and tx_bit flops stay on the buffered clock. The launch
+flop and injector changes were taken out again.
+
+4.2 Recorded self-test runs
+---------------------------
+
+The self-test was run outside CI in the cases of review findings 4 and 5,
+on the schematic, with the slicer on its delayed clock. The table below gives
+each case with its result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+   * - test_en rising at 30.625 ns, 1 uA dc on rail p
+     - pass, 0 errors, 0.362 UI
+     - pass, 0 errors, 0.397 UI
+   * - test_en rising at 30.625 ns, 1 uA dc on rail n
+     - pass, 0 errors, 0.338 UI
+     - pass, 0 errors, 0.385 UI
+   * - bridges at 0.1 ns
+     - pass, 0 errors, 0.355 UI
+     - not run on the schematic
+   * - bridges at 0.85 ns
+     - pass, 0 errors, 0.356 UI
+     - pass, 0 errors, 0.411 UI
+
+The bridges at 0.1 ns are the default of the selftest bench, so the case at
+ss_cold is the selftest run of the sign-off on the extracted afe. make
+selftest-dc and make selftest-bridge run the same cases on the extracted afe.
 
 5 Drawn core
 ============

@@ -37,7 +37,7 @@ The sources are arranged as the following table shows.
 |---|---|---|
 | tia | schematics/tia.sch | CMOS inverter, rppd feedback resistor, common-mode sink |
 | la | schematics/la.sch | two resistively loaded NMOS differential pairs |
-| afe | spice/afe.spice | tia for each rail and la |
+| afe | spice/afe.spice, layout/afe.tcl | tia for each rail and la, drawn in Magic Tcl |
 | slicer | schematics/slicer.sch | StrongARM latch and NAND SR latch |
 | injector | schematics/injector.sch | NMOS sink steered to either TIA input or to vdd |
 | bias | schematics/bias.sch | NMOS mirror diode fed by iref |
@@ -46,26 +46,31 @@ The sources are arranged as the following table shows.
 
 ## 2 Results
 
-Every figure below was printed by `signoff run signoff/brurx.toml` in CI, on
-the schematics with estimated wire loads. No layout is drawn yet, so no
-figure comes from an extracted layout, and the channel model is not built,
-so none comes from the model. The worst corner of each row is given.
+Every figure below was printed by `signoff run signoff/brurx.toml`, run by
+`make test` in the work tree on the sources of the commit that added this
+table. The core afe is simulated from the netlist that Magic extracts from
+its drawn layout, with capacitance only, and bias, injector and slicer from
+their schematics. The table that signoff writes labels these rows "met on the
+schematic", although its netlist folder holds the extracted afe.spice and the
+la_headroom run finds the 60 and 30 finger groups of the drawn tails. The
+channel model is not built, so no figure comes from the model. The worst
+corner of each row is given.
 
 | Row | Limit | Worst figure | Where | Run | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, 20 uA pp, background 0 to 20 uA | 0 bits | 0 bits | tt | channel_prbs | schematic |
-| PRBS7 errors, 20 uA pp, 10 uA background | 0 bits | 0 bits | every corner | channel_prbs | schematic |
-| PRBS7 errors, 8 uA pp, background 0 and 10 uA | 0 bits | 0 bits | tt | channel_prbs | schematic |
-| supply power, 800 Mb/s, 20 uA pp | 8 mW | 2.277 mW | tt | channel_prbs | schematic |
-| TIA differential transimpedance | 68 dBOhm min | 70.221 dBOhm | ff_cold | tia_ac | schematic |
-| TIA -3 dB bandwidth | 500 MHz min | 637.12 MHz | ss_cold | tia_ac | schematic |
-| input noise, 1 MHz to 1.2 GHz (estimate from .noise) | 0.8 uA | 0.17942 uA | ss_hot | tia_ac | schematic |
-| TIA loop phase margin | 45 deg min | 65.79 deg | ss_cold | tia_stb | schematic |
-| start-up after the supply ramp | 100 ns | 80 ns | ss_hot | startup | schematic |
-| offset sigma, 30 samples | 2.5 uA | 2.0324 uA | tt | offset | schematic |
-| self-test pass, diodes dark | 1 min | 1 | every corner | selftest | schematic and RTL |
-| self-test errors, diodes dark | 0 bits | 0 bits | every corner | selftest | schematic and RTL |
-| injected test current (stretch) | 14.4 to 17.6 uA | 14.798 uA | ss_cold | injector | schematic |
+| PRBS7 errors, 20 uA pp, background 0 to 20 uA | 0 bits | 0 bits | tt | channel_prbs | extracted afe |
+| PRBS7 errors, 20 uA pp, 10 uA background | 0 bits | 0 bits | every corner | channel_prbs | extracted afe |
+| PRBS7 errors, 8 uA pp, background 0 and 10 uA | 0 bits | 0 bits | tt | channel_prbs | extracted afe |
+| supply power, 800 Mb/s, 20 uA pp | 8 mW | 2.327 mW | tt | channel_prbs | extracted afe |
+| TIA differential transimpedance | 68 dBOhm min | 70.216 dBOhm | ff_cold | tia_ac | extracted afe |
+| TIA -3 dB bandwidth | 500 MHz min | 570.28 MHz | ss_cold | tia_ac | extracted afe |
+| input noise, 1 MHz to 1.2 GHz (estimate from .noise) | 0.8 uA | 0.17908 uA | ss_hot | tia_ac | extracted afe |
+| TIA loop phase margin | 45 deg min | 65.1 deg | ss_cold | tia_stb | extracted afe |
+| start-up after the supply ramp | 100 ns | 76.25 ns | ss_hot | startup | extracted afe |
+| offset sigma, 30 samples | 2.5 uA | 0.99342 uA | tt | offset | extracted afe |
+| self-test pass, diodes dark | 1 min | 1 | every corner | selftest | extracted afe and RTL |
+| self-test errors, diodes dark | 0 bits | 0 bits | every corner | selftest | extracted afe and RTL |
+| injected test current (stretch) | 14.4 to 17.6 uA | 14.802 uA | ss_cold | injector | extracted afe |
 | transimpedance on the model | 68 dBOhm min | not measured | | model | model not built |
 | model against transistors | 1 dB | not measured | | model | model not built |
 | PRBS7 errors at 1.25 Gb/s (stretch) | 0 bits | not measured | | model | model not built |
@@ -75,27 +80,46 @@ so none comes from the model. The worst corner of each row is given.
 | worst setup slack, 5 % derate | 0 ns min | 0.0401 ns | flow | flow | routed logic |
 | worst hold slack, 5 % derate | 0 ns min | 0.06 ns | flow | flow | routed logic |
 
-The project adds rows of its own for the design targets of the plan. The
-last two are not met and stand in signoff/pending.
+The drawn core has its own sign-off, `signoff run signoff/afe.toml`, in the
+same `make test`. It passes the kit's DRC deck with no error, matches its
+schematic in LVS, measures 3010.6 um2, and its row is given below.
 
 | Row | Limit | Worst figure | Where | Run | Source |
 |---|---|---|---|---|---|
-| LA stage-1 tail Vds - Vdsat, dark | 50 mV min | 82.758 mV | ss_cold | la_headroom | schematic |
-| LA stage-2 tail Vds - Vdsat, dark | 100 mV min | 115.81 mV | ss_hot | la_headroom | schematic |
-| SR latch output unchanged after the edge | 100 ps min | 119.35 ps | ff_cold | slicer_timing | schematic |
-| SR latch output settled after the edge | 450 ps | 530.97 ps | ss_hot | slicer_timing | schematic |
-| sample position in the injected data | 0.3 UI min | 0.098543 UI | ss_cold | selftest | schematic and RTL |
+| TIA differential transimpedance of the drawn core | 68 dBOhm min | 70.216 dBOhm | ff_cold | tia_ac (afe_tia_ac.spice) | extracted afe |
+
+The project adds rows of its own for the design targets of the plan, all
+from the same run of `signoff run signoff/brurx.toml`.
+
+| Row | Limit | Worst figure | Where | Run | Source |
+|---|---|---|---|---|---|
+| LA stage-1 tail Vds - Vdsat, dark | 50 mV min | 80.586 mV | ss_cold | la_headroom | extracted afe |
+| LA stage-2 tail Vds - Vdsat, dark | 100 mV min | 115.59 mV | ss_hot | la_headroom | extracted afe |
+| SR latch output unchanged after the edge | 100 ps min | 106.06 ps | ff_cold | slicer_timing | extracted afe |
+| SR latch output settled after the edge | 450 ps | 422.06 ps | ss_hot | slicer_timing | extracted afe |
+| sample position in the injected data | 0.3 UI min | 0.33576 UI | ff_cold | selftest | extracted afe and RTL |
+| LA zero crossing to the next sampling edge | 0.1 UI min | 0.44554 UI | ss_cold | channel_prbs | extracted afe |
+| sampling edge to the next LA zero crossing | 0.1 UI min | 0.40137 UI | ss_hot | channel_prbs | extracted afe |
 
 channel_prbs also writes the retiming margins of the dout flop against the
 kit's setup of 0.191 ns and hold of 0.0855 ns into the post log of each run
-folder of the same run. The worst setup margin is
-0.612582 ns at ss_hot and the worst hold margin is 0.0463018 ns at ff_cold.
-The planted faults sink_off and zero_seed were both caught in the same run.
+folder of the same run. The worst setup margin is 0.315 ns at ss_hot and the
+worst hold margin is 0.213 ns at ff_cold. The wiring bench of the same run
+reads the extracted capacitance of the TIA nodes (datasheet, Section 6). The
+planted faults sink_off and zero_seed, and layout_contact of the drawn core,
+were caught in the same runs.
+
+Runs outside CI are recorded in doc/mismatch.txt (`make mismatch`), in the
+design failures (doc/failures.rst, the recorded self-test runs of
+`make selftest-dc` and `make selftest-bridge`) and in the datasheet (the
+crossings of the ranges, `make crossings`).
 
 ## 3 Use
 
-The project needs ngspice, xschem, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT` and `signoff`, the sign-off command installed on this machine.
+The project needs ngspice, xschem, Magic, Netgen, KLayout with its Python
+module under `$PYTHON_EXE`, Icarus Verilog, Yosys, OpenROAD-flow-scripts, the
+IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command installed
+on this machine.
 `signoff run` simulates every bench at every corner of its row and judges
 each figure against the specification. Only its last line `SIGNOFF PASS` is a
 sign-off. `SIGNOFF OPEN` means that everything that failed is listed in
