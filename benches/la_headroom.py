@@ -2,16 +2,13 @@
 # la_headroom.py                      Vds - Vdsat of the LA tails by their nets
 # ==============================================================================
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from benches.command import dark_front_end, environment, run_ngspice
 from benches.netlist import flatten, one_net, parse, transistors
 from benches.waveform import MeasureError
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 # ------------------------------------------------------------------------------
@@ -59,8 +56,6 @@ def tails(devices):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-# Dark diodes, and the loads of the channel: injector on the TIA inputs and the
-# slicer in reset on the LA outputs.
 
 def deck(header, netlist, found):
     probes = []
@@ -71,22 +66,9 @@ def deck(header, netlist, found):
             probes.append(f"let {stage}_vdss_{index} = @n.xafe.{device.path}.nsg13_lv_nmos[vdss]")
             probes.append(f'echo "{stage}_vdss_{index} = $&{stage}_vdss_{index}"')
     probes = "\n".join(probes)
+    front_end = dark_front_end(header, netlist, "xafe      inp inn tiap tian lap lan nbias vdd 0           afe")
     return f"""* la_headroom operating point
-.include {header}
-.include {netlist}
-.include {ROOT / 'benches' / 'photodiode.spice'}
-vsupply   vdd 0        {{vdd}}
-iref      vdd iref     20u
-vtest     test_en 0    0
-vdata     tx_data 0    0
-vclock    clk 0        0
-vdark     dark 0       0
-xdiodep   inp 0 dark   photodiode
-xdioden   inn 0 dark   photodiode
-xbias     iref nbias vdd 0                                bias
-xafe      inp inn tiap tian lap lan nbias vdd 0           afe
-xinjector inp inn tx_data test_en nbias vdd 0             injector
-xslicer   lap lan clk q qb vdd 0                          slicer
+{front_end}
 .control
 option sparse
 op
@@ -119,22 +101,9 @@ def headroom(log, found):
 
 def main():
     try:
-        folder  = Path(os.environ["SIGNOFF_DIR"])
-        header  = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"la_headroom: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
-        found = tails(flatten(parse(Path(netlist).read_text()), "afe"))
-        path  = folder / "la_headroom.sp"
-        path.write_text(deck(header, netlist, found))
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / "la_headroom.log").write_text(log)
-        if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", log, re.MULTILINE | re.IGNORECASE):
-            raise MeasureError("ngspice failed, see la_headroom.log")
-        figures = headroom(log, found)
+        folder, header, netlist = environment()
+        found   = tails(flatten(parse(Path(netlist).read_text()), "afe"))
+        figures = headroom(run_ngspice(folder, "la_headroom", deck(header, netlist, found)), found)
     except (MeasureError, OSError) as error:
         print(f"la_headroom: {error}", file=sys.stderr)
         return 1

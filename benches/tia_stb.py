@@ -4,16 +4,12 @@
 
 import cmath
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
+from benches.command import dark_front_end, environment, run_ngspice
 from benches.netlist import parse
 from benches.waveform import MeasureError
-
-ROOT = Path(__file__).resolve().parent.parent
 
 START_HZ    = 1e6
 STOP_HZ     = 1e11
@@ -73,23 +69,10 @@ def open_loop_subckt(netlist):
 def deck(header, netlist, open_subckt, injection):
     voltage = "ac 1" if injection == "voltage" else "ac 0"
     current = "ac 1" if injection == "current" else "ac 0"
+    front_end = dark_front_end(header, netlist, "xafe      inp inn tiap tian lap lan nbias vdd 0 feedback  afe_open")
     return f"""* tia_stb {injection} injection
-.include {header}
-.include {netlist}
-.include {ROOT / 'benches' / 'photodiode.spice'}
+{front_end}
 {open_subckt}
-vsupply   vdd 0           {{vdd}}
-iref      vdd iref        20u
-vtest     test_en 0       0
-vdata     tx_data 0       0
-vclock    clk 0           0
-vdark     dark 0          0
-xdiodep   inp 0 dark                                      photodiode
-xdioden   inn 0 dark                                      photodiode
-xbias     iref nbias vdd 0                                bias
-xafe      inp inn tiap tian lap lan nbias vdd 0 feedback  afe_open
-xinjector inp inn tx_data test_en nbias vdd 0             injector
-xslicer   lap lan clk q qb vdd 0                          slicer
 vinject   feedback tiap   dc 0 {voltage}
 iinject   0 tiap          dc 0 {current}
 .control
@@ -195,26 +178,9 @@ def phase_margin(gain):
 # Run
 # ------------------------------------------------------------------------------
 
-def run_ngspice(folder, name, text):
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", result.stdout + result.stderr,
-                                           re.MULTILINE | re.IGNORECASE):
-        raise MeasureError(f"ngspice failed on {name}, see {name}.log")
-
-
 def main():
     try:
-        folder  = Path(os.environ["SIGNOFF_DIR"])
-        header  = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"tia_stb: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist = environment()
         open_subckt = open_loop_subckt(Path(netlist).read_text())
         for injection in ("voltage", "current"):
             run_ngspice(folder, injection, deck(header, netlist, open_subckt, injection))

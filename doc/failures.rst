@@ -303,9 +303,11 @@ flop and injector changes were taken out again.
 4.2 Recorded self-test runs
 ---------------------------
 
-The self-test was run outside CI in the cases of review findings 4 and 5,
-on the schematic, with the slicer on its delayed clock. The table below gives
-each case with its result.
+The self-test was run outside CI in the cases of review findings 4 and 5, by
+make selftest-dc and make selftest-bridge on the extracted afe, with the
+slicer on its delayed clock. test_en rises at 30.625 ns, half a cycle away
+from the clock edges, after 1 uA of dc differential current of either sign
+has reached the diodes. The table below gives each case with its result.
 
 .. list-table::
    :header-rows: 1
@@ -313,22 +315,20 @@ each case with its result.
    * - Case
      - tt
      - ss_cold
-   * - test_en rising at 30.625 ns, 1 uA dc on rail p
-     - pass, 0 errors, 0.362 UI
-     - pass, 0 errors, 0.397 UI
-   * - test_en rising at 30.625 ns, 1 uA dc on rail n
-     - pass, 0 errors, 0.338 UI
-     - pass, 0 errors, 0.385 UI
+   * - late test_en, 1 uA dc more on rail p
+     - pass, 0 errors, 0.392 UI
+     - pass, 0 errors, 0.320 UI
+   * - late test_en, 1 uA dc more on rail n
+     - pass, 0 errors, 0.368 UI
+     - pass, 0 errors, 0.308 UI
    * - bridges at 0.1 ns
-     - pass, 0 errors, 0.355 UI
-     - not run on the schematic
+     - pass, 0 errors, 0.387 UI
+     - pass, 0 errors, 0.340 UI
    * - bridges at 0.85 ns
-     - pass, 0 errors, 0.356 UI
-     - pass, 0 errors, 0.411 UI
+     - pass, 0 errors, 0.387 UI
+     - pass, 0 errors, 0.340 UI
 
-The bridges at 0.1 ns are the default of the selftest bench, so the case at
-ss_cold is the selftest run of the sign-off on the extracted afe. make
-selftest-dc and make selftest-bridge run the same cases on the extracted afe.
+Hand runs of the same cases on the schematic passed with no error too.
 
 5 Drawn core
 ============

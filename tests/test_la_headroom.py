@@ -124,3 +124,13 @@ class Numbers(unittest.TestCase):
     def test_garbled_number_fails(self):
         with self.assertRaises(MeasureError):
             value("3..2f")
+
+
+class Environment(unittest.TestCase):
+
+    def test_missing_variable_fails(self):
+        from unittest import mock
+        from benches import command
+        with mock.patch.dict("os.environ", {"SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "h"}, clear=True):
+            with self.assertRaises(MeasureError):
+                command.environment()

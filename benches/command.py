@@ -1,0 +1,56 @@
+# ==============================================================================
+# command.py                 shared parts of the command benches on afe
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from benches.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def environment():
+    """Run folder, header and netlist that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise MeasureError(f"{missing.args[0]} is not set") from None
+
+
+def run_ngspice(folder, name, text):
+    """Writes NAME.sp into folder, runs it and returns its log; any ngspice error fails."""
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", log, re.MULTILINE | re.IGNORECASE):
+        raise MeasureError(f"ngspice failed on {name}, see {name}.log")
+    return log
+
+
+# ------------------------------------------------------------------------------
+# Dark front end with the loads of the channel
+# ------------------------------------------------------------------------------
+# The injector sits on the TIA inputs and the slicer, clock low, in reset on
+# the LA outputs. core is the afe instance line.
+
+def dark_front_end(header, netlist, core):
+    return f""".include {header}
+.include {netlist}
+.include {ROOT / 'benches' / 'photodiode.spice'}
+vsupply   vdd 0        {{vdd}}
+iref      vdd iref     20u
+vtest     test_en 0    0
+vdata     tx_data 0    0
+vclock    clk 0        0
+vdark     dark 0       0
+xdiodep   inp 0 dark                                      photodiode
+xdioden   inn 0 dark                                      photodiode
+xbias     iref nbias vdd 0                                bias
+{core}
+xinjector inp inn tx_data test_en nbias vdd 0             injector
+xslicer   lap lan clk q qb vdd 0                          slicer"""
