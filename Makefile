@@ -107,14 +107,15 @@ selftest-bridge: all
 # block.
 
 MISMATCH_SEEDS := 10
+MISMATCH_JOBS  ?= 2
 MISMATCH_FLAGS ?=
 
 mismatch: all
-	-signoff sim $(CONFIG) channel_prbs -j 2 --corner tt --at ipp=8u --at ibg=10u \
+	-signoff sim $(CONFIG) channel_prbs -j $(MISMATCH_JOBS) --corner tt --at ipp=8u --at ibg=10u \
 	    --samples $(MISMATCH_SEEDS) $(MISMATCH_FLAGS) --out build/mismatch
 	python3 -m benches.mismatch build/mismatch $(MISMATCH_SEEDS) doc/mismatch.txt \
 	    "channel_prbs at tt, 8 uA pp, 10 uA background, $(MISMATCH_SEEDS) fixed seeds of mismatch" \
-	    "netlist: $(if $(findstring --schematic,$(MISMATCH_FLAGS)),schematic,as configured)" ""
+	    "netlist: $(if $(findstring --schematic,$(MISMATCH_FLAGS)),schematic,extracted afe)" ""
 
 clean:
 	rm -rf build

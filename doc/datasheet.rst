@@ -16,9 +16,11 @@ the two photocurrents, background light common to both rails cancels. A pair
 of NMOS sinks of about 50 uA draws the same current from both TIA inputs and
 lifts the TIA output common mode by about 0.2 V, so the first LA stage keeps
 its tail in saturation at 1.08 V and -40 C. A dc-coupled two-stage LA drives a
-StrongARM latch that resolves on the rising edge of the buffered clock. A
-NAND SR latch holds the decision for a full cycle and a kit flop retimes it on
-the next rising edge.
+StrongARM latch that resolves on the rising edge of the buffered clock,
+delayed by a chain of eight kit inverters. The chain slows at the slow
+corners as the front end does, so the self-test samples near the middle of
+the injected data at every corner. A NAND SR latch holds the decision and a
+kit flop retimes it on the next rising edge of the buffered clock.
 
 In test mode a mirrored current of 8 uA is steered to one TIA input or the
 other by the retimed PRBS7 bit of the self-test logic, and the checker counts
@@ -304,9 +306,127 @@ capacitance that the schematic models. The tia_ac run at ss_cold gives
 570.3 MHz on the extracted core and 623.0 MHz on the schematic with no wire
 loads, so the wiring costs more bandwidth than the comparison alone shows.
 
-7 Open items
+7 Crossings of the ranges
+=========================
+
+Besides the four corners of the sign-off, the shortest bench of each block
+was run once, outside CI, at the crossings that the specification's ranges
+allow. The crossings are fast and hot at low supply (ff_hot_low, 1.08 V,
+125 C, low passives), slow devices with the low resistors and capacitors
+(ss_low_cold and ss_low_hot, 1.08 V, -40 C and 125 C), and fast devices with
+the high ones (ff_high_cold and ff_high_hot, 1.32 V, -40 C and 125 C). Slow
+and cold with high passives is the ss_cold corner of the sign-off. make
+crossings writes the configuration of these crossings with
+benches/crossings.py and runs every bench below with signoff sim. The
+figures come from that command run in three parts on the extracted afe:
+tia_ac, tia_stb, la_headroom and injector before the SR latch of the slicer
+took its present form, which leaves the slicer's input devices as they are,
+and startup, slicer_timing and channel_prbs on the present design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ff_hot_low
+     - ss_low_cold
+     - ss_low_hot
+     - ff_high_cold
+     - ff_high_hot
+   * - transimpedance, dBOhm (tia_ac)
+     - 70.2
+     - 69.0
+     - 69.9
+     - 71.9
+     - 72.0
+   * - bandwidth, MHz (tia_ac)
+     - 1117
+     - 650
+     - 931
+     - 1083
+     - 983
+   * - input noise, uA (tia_ac)
+     - 0.192
+     - 0.154
+     - 0.202
+     - 0.149
+     - 0.169
+   * - phase margin, deg (tia_stb)
+     - 73.0
+     - 65.5
+     - 65.3
+     - 74.5
+     - 80.1
+   * - stage-1 tail headroom, mV (la_headroom)
+     - 169.7
+     - 52.5
+     - 59.3
+     - 332.4
+     - 323.1
+   * - stage-2 tail headroom, mV (la_headroom)
+     - 231.4
+     - 195.7
+     - 159.7
+     - 417.7
+     - 386.9
+   * - start-up, ns (startup)
+     - 68.75
+     - 55.00
+     - 71.25
+     - 57.50
+     - 73.75
+   * - injected current, uA pp (injector)
+     - 16.60
+     - 14.80
+     - 15.61
+     - 17.15
+     - 17.20
+   * - SR latch settled, ps (slicer_timing)
+     - 290
+     - 383
+     - 420
+     - 167
+     - 211
+   * - SR latch still, ps (slicer_timing)
+     - 194
+     - 259
+     - 290
+     - 107
+     - 137
+   * - PRBS7 errors, 20 uA pp (channel_prbs)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - LA crossing to sampling edge, UI (channel_prbs)
+     - 0.575
+     - 0.539
+     - 0.653
+     - 0.480
+     - 0.493
+   * - sampling edge to LA crossing, UI (channel_prbs)
+     - 0.424
+     - 0.446
+     - 0.344
+     - 0.519
+     - 0.507
+   * - supply power, mW (channel_prbs)
+     - 2.51
+     - 1.29
+     - 1.63
+     - 3.83
+     - 4.87
+
+Every block works at every crossing, and every figure meets the limit or
+design target that holds at the corners. The closest are the stage-1 tail
+headroom of 52.5 mV at ss_low_cold against the 50 mV target, because the low
+resistors lift the TIA output less, and the transimpedance of 69.0 dBOhm
+there against 68 dBOhm. No crossing is kept as a row of its own.
+
+8 Open items
 ============
 
 The rows and parts not met or not built yet are listed in signoff/pending,
-which CI prints. The channel model and the drawn afe core with its extraction
-are the largest of them.
+which CI prints. All of them wait for the channel model, with its long PRBS
+runs, its bathtub and the planted fault of a feedback resistor of half its
+length. The curves of Section 4 are still those of the schematic.

@@ -9,8 +9,8 @@ It receives 800 Mb/s NRZ from two photodiodes lit by complementary beams and
 delivers a bit retimed on the bench clock. A pseudo-differential pair of
 shunt-feedback inverter TIAs follows the difference of the two photocurrents,
 so background light on both rails cancels. A two-stage limiting amplifier
-drives a StrongARM latch, an SR latch holds each decision for a cycle, and a
-kit flop retimes it. For wafer sort, a current injector driven by a PRBS7
+drives a StrongARM latch on a delayed copy of the clock, an SR latch holds
+each decision, and a kit flop retimes it. For wafer sort, a current injector driven by a PRBS7
 generator replaces the light, and a checker counts the errors of the retimed
 bits.
 
