@@ -195,6 +195,10 @@ worst corner of each row.
      - 14.80 uA
      - ss_cold
 
+make mismatch runs channel_prbs at 8 uA pp and 10 uA of background at tt
+over ten fixed seeds of mismatch, outside CI. On the extracted afe no seed
+had an error, as doc/mismatch.txt records.
+
 The project adds its own rows for the design targets of the plan.
 
 .. list-table::
