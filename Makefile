@@ -7,7 +7,8 @@ SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS   := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG     := signoff/brurx.toml
 
-.PHONY: all netlists layout layout-png unit signoff test channel pending plots clean crossings mismatch
+.PHONY: all netlists layout layout-png unit signoff test channel pending plots clean crossings mismatch \
+        model-corners long-prbs bathtub
 
 all: netlists layout build/selftest/brurx_selftest.vvp
 
@@ -123,16 +124,28 @@ clean:
 # ------------------------------------------------------------------------------
 # Datasheet plots
 # ------------------------------------------------------------------------------
-# PLOT_PYTHON must have matplotlib, which only the plots need.
+# These run outside CI. CONFIG gives afe its layout, so the curves come from
+# the extracted afe. PLOT_PYTHON must have matplotlib, which only the plots
+# need. By default it is a virtual environment under build, made once from
+# PyPI. Its stamp is written only after matplotlib imports, so a failed install
+# is retried on the next call.
 
-PLOT_PYTHON ?= python3
+PLOT_VENV   := build/plot-python
+PLOT_PYTHON ?= $(PLOT_VENV)/bin/python
 CORNERS     := tt ss_hot ss_cold ff_cold
 
-plots: all
+$(PLOT_VENV)/matplotlib.stamp:
+	rm -rf $(PLOT_VENV)
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install matplotlib
+	$(PLOT_VENV)/bin/python -c "import matplotlib"
+	touch $@
+
+plots: all $(if $(filter $(PLOT_VENV)/%,$(PLOT_PYTHON)),$(PLOT_VENV)/matplotlib.stamp)
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) tia_ac --corner $$corner --out build/plots/tia_ac_$$corner || exit 1; \
 	done
-	signoff sim $(CONFIG) channel_prbs --corner tt --out build/plots/channel
+	signoff sim $(CONFIG) channel_prbs --corner tt --at ipp=8u --at ibg=10u --out build/plots/channel
 	$(PLOT_PYTHON) doc/plots.py build/plots doc
 
 # ------------------------------------------------------------------------------
@@ -147,3 +160,24 @@ CROSSING_BENCHES := tia_ac tia_stb la_headroom startup injector slicer_timing ch
 crossings: all
 	python3 -m benches.crossings
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings/runs
+
+# ------------------------------------------------------------------------------
+# Long runs on the channel model
+# ------------------------------------------------------------------------------
+# Outside CI. The model bench runs first at every corner on the extracted afe,
+# and its parameter files feed brurx_model. Results, failures too, land in
+# doc/long_prbs.txt and doc/bathtub.txt, and the bathtub curves in
+# doc/bathtub.png. MODEL_JOBS runs of Icarus go at once.
+
+MODEL_JOBS ?= 4
+MODEL_RUNS := build/model_corners/spec/model
+
+model-corners: all
+	signoff sim $(CONFIG) model -j 4 --corner tt,ss_hot,ss_cold,ff_cold --out build/model_corners
+
+long-prbs: model-corners
+	MODEL_JOBS=$(MODEL_JOBS) python3 -m benches.model_long long-prbs $(MODEL_RUNS) doc/long_prbs.txt
+
+bathtub: model-corners $(if $(filter $(PLOT_VENV)/%,$(PLOT_PYTHON)),$(PLOT_VENV)/matplotlib.stamp)
+	MODEL_JOBS=$(MODEL_JOBS) python3 -m benches.model_long bathtub $(MODEL_RUNS) build/bathtub doc/bathtub.txt
+	$(PLOT_PYTHON) doc/plots.py bathtub build/bathtub doc

@@ -48,35 +48,45 @@ def sample_position(time, difference, clock, data, vdd):
     return worst / unit_interval
 
 
-def port_delays(time, bench_clock, clock, dout, vdd):
-    """Delay of the clock buffer, and least and most delay from the channel's clock pin to a change of dout, in ns."""
-    pins = crossings(time, bench_clock, vdd / 2, +1)
-    buffered = crossings(time, clock, vdd / 2, +1)
-    changes = crossings(time, dout, vdd / 2, 0)
-    if len(pins) < 3 or len(buffered) < 3:
-        raise MeasureError("fewer than three clock edges")
-    buffer_delays = []
-    for edge in buffered:
-        before = [pin for pin in pins if pin <= edge]
-        if before:
-            buffer_delays.append(edge - before[-1])
+def after_pins(pins, moments):
+    """Time from the latest pin edge to each moment that follows one."""
     delays = []
-    for change in changes:
-        before = [pin for pin in pins if pin <= change]
+    for moment in moments:
+        before = [pin for pin in pins if pin <= moment]
         if before:
-            delays.append(change - before[-1])
+            delays.append(moment - before[-1])
+    return delays
+
+
+def port_delays(time, bench_clock, clock, dout, sample_clock, vdd):
+    """Delays from the channel's clock pin, in ns: to the buffered clock and to the slicer's clock (medians),
+    and the least and most to a change of dout."""
+    pins     = crossings(time, bench_clock, vdd / 2, +1)
+    buffered = crossings(time, clock, vdd / 2, +1)
+    sampling = crossings(time, sample_clock, vdd / 2, +1)
+    if len(pins) < 3 or len(buffered) < 3 or len(sampling) < 3:
+        raise MeasureError("fewer than three clock edges")
+    delays = after_pins(pins, crossings(time, dout, vdd / 2, 0))
     if len(delays) < LEAST_CROSSINGS:
         raise MeasureError(f"{len(delays)} changes of dout after a clock edge, expected {LEAST_CROSSINGS} or more")
-    return statistics.median(buffer_delays) * 1e9, min(delays) * 1e9, max(delays) * 1e9
+    return (statistics.median(after_pins(pins, buffered)) * 1e9, statistics.median(after_pins(pins, sampling)) * 1e9,
+            min(delays) * 1e9, max(delays) * 1e9)
 
 
 def figures(path, vdd):
     time, waves = read_wrdata(path, ["lap", "lan", "clock", "data", "bench_clock", "dout", "sample_clock"])
     difference = [positive - negative for positive, negative in zip(waves["lap"], waves["lan"])]
-    buffer_ns, dout_min_ns, dout_max_ns = port_delays(time, waves["bench_clock"], waves["clock"], waves["dout"], vdd)
+    buffer_ns, sample_ns, dout_min_ns, dout_max_ns = port_delays(time, waves["bench_clock"], waves["clock"],
+                                                                 waves["dout"], waves["sample_clock"], vdd)
+    data_delays = after_pins(crossings(time, waves["bench_clock"], vdd / 2, +1), crossings(time, waves["data"], vdd / 2, 0))
+    if len(data_delays) < LEAST_CROSSINGS:
+        raise MeasureError(f"{len(data_delays)} changes of the injected data after a clock edge")
+    data_ns = statistics.median(data_delays) * 1e9
     return {
         "sample_ui":       sample_position(time, difference, waves["sample_clock"], waves["data"], vdd),
         "clock_buffer_ns": buffer_ns,
+        "clock_sample_ns": sample_ns,
+        "test_data_ns":    data_ns,
         "dout_min_ns":     dout_min_ns,
         "dout_max_ns":     dout_max_ns,
     }

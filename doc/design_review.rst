@@ -87,7 +87,8 @@ covers it. The last column says plainly whether that test exists yet.
      - moderate
      - The model uses Zt = Rf (1 - 1/(gm Rf)) a/(1+a) with gm, go and Rf
        from the block run.
-     - Row model_agreement at ss_cold. The model does not exist yet.
+     - Row model_agreement at every corner exists. The model bench reads
+       0.072 dB at ss_cold, the largest of the four corners.
    * - 8
      - Self-test logic at 800 MHz on the slow cells with the 5 % derate. The
        counter's top bit misses setup by 0.14 ns.
@@ -134,7 +135,8 @@ covers it, and says whether that test exists yet.
        the netlist it simulates and takes the worst of every finger group.
        tia_ac no longer prints Cf. No other bench probes a device.
      - tia_ac and la_headroom at every corner on the extracted afe exist. The
-       model bench does not exist yet.
+       model bench reads its parameters from port-level AC, DC and noise
+       runs, with no probe of a device.
    * - 11
      - A label names a net but cannot split it, so the TIA loop cannot be
        broken at a label, and the extracted afe holds no tia subcircuit to
@@ -160,8 +162,9 @@ covers it, and says whether that test exists yet.
      - serious
      - Both Rf take their length from rf_l in layout/afe.tcl and from the one
        tia.sch that both rails instantiate.
-     - The planted half-length fault on model_zt does not exist yet, since the
-       model is not built.
+     - The planted fault feedback_resistor halves that length on both and is
+       caught on model_zt at every corner. The model bench reads Rf of each
+       rail from its own sources.
    * - 14
      - The core's row afe_zt ran a deck that instantiates bias, injector and
        slicer, which are no cells of the core's sign-off.

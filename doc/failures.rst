@@ -397,3 +397,45 @@ afe gave 570.28 MHz at ss_cold, 601.80 MHz with the inp and inn capacitors
 removed, against 623.01 MHz on the schematic. Single strings in the order
 A B A B read 22.36 fF on inp and 557.44 MHz, so each group keeps two strings
 on one input strip.
+
+6 Channel model
+===============
+
+6.1 Rail admittance moved by nbias
+----------------------------------
+
+The model bench first read each rail's two-port with that rail driven alone.
+Scratch runs of that form at tt on the extracted afe gave Cf of -69 fF at
+1 MHz, 16.0 fF at 50 MHz and 19.7 fF at 100 MHz, and Ci of 304 fF, 171 fF
+and 165 fF. One rail's swing reaches nbias through its sink, and nbias
+settles slowly behind its filter. A scratch run with 1 uF from nbias to
+ground made the readings flat. The bench now takes each rail's admittance
+with the other rail in antiphase, as the rails swing with data, which holds
+nbias still. The readings then agree within 0.3 % from 1 MHz to 100 MHz.
+The output capacitance reads 228 fF in antiphase against 152 fF with one
+rail driven, because the LA input loads each rail harder when both swing.
+
+6.2 LA limit read on its knee
+-----------------------------
+
+The LA limit was first read with 40 uA of differential dc current. The LA
+limits softly, and the reading was 0.761 V at tt and 0.672 V with the
+feedback resistors halved, against 0.778 V and 0.766 V with 150 uA. The
+model bench now drives 150 uA.
+
+6.3 Model pole below the transistors' bandwidth
+-----------------------------------------------
+
+The model takes its TIA pole from the first-order term of the expression
+with gm, go, Rf, Ci, Cf and Co. In the model bench of make model-corners it
+reads 930 MHz, 684 MHz, 476 MHz and 1176 MHz at tt, ss_hot, ss_cold and
+ff_cold, against 1061 MHz, 808 MHz, 570 MHz and 1273 MHz for the
+transistors in the same runs. Worked out from the parameter files of the
+same runs, the second-order term of the denominator gives a Q near 0.9 and a
+-3 dB frequency of 1226 MHz, 885 MHz, 609 MHz and 1614 MHz, 8 % to 27 %
+above the transistors, so neither lumped form follows them closely. The
+output capacitance, read at 50 MHz, holds the Miller capacitance of the LA's
+first stage, which falls above the LA's own band. The single pole that the
+architecture gives is kept, since it errs on the slow side. The model's eye
+is then narrower than the channel's, and its long runs and bathtub are
+pessimistic. No limit bears on the pole.

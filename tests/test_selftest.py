@@ -105,6 +105,21 @@ class PortDelays(unittest.TestCase):
             result = selftest.figures(write(folder, *loop(**options)), VDD)
         return result["clock_buffer_ns"], result["dout_min_ns"], result["dout_max_ns"]
 
+    def sample_delay(self, **options):
+        with tempfile.TemporaryDirectory() as folder:
+            return selftest.figures(write(folder, *loop(**options)), VDD)["clock_sample_ns"]
+
+    def test_known_slicer_clock_delay(self):
+        self.assertAlmostEqual(self.sample_delay(buffer=80e-12, sample_delay=200e-12), 0.28, delta=0.003)
+
+    def test_known_test_data_delay(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = selftest.figures(write(folder, *loop(buffer=80e-12)), VDD)
+        self.assertAlmostEqual(result["test_data_ns"], 0.08 + 0.125, delta=0.003)
+
+    def test_slicer_clock_counts_from_the_pin(self):
+        self.assertAlmostEqual(self.sample_delay(buffer=160e-12, sample_delay=200e-12), 0.36, delta=0.003)
+
     def test_known_delays(self):
         buffer, least, most = self.delays(buffer=80e-12, dout_delays=(300e-12,))
         self.assertAlmostEqual(buffer, 0.08, delta=0.003)

@@ -1,0 +1,138 @@
+# ==============================================================================
+# model.py                 channel model against the transistors, one corner
+# ==============================================================================
+
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from benches.command import ROOT, environment
+from benches.model_blocks import block_parameters
+from benches.model_measure import error_count, read_prbs, read_sine, sine_amplitude
+from benches.waveform import MeasureError
+
+MODEL = ROOT / "rtl" / "brurx_model.sv"
+BENCH = ROOT / "benches" / "brurx_model_tb.sv"
+
+# Block figures that set a parameter of brurx_model
+MODEL_PARAMETERS = [
+    "feedback_resistance_p", "feedback_resistance_n",
+    "transconductance_p",    "transconductance_n",
+    "output_conductance_p",  "output_conductance_n",
+    "input_capacitance_p",   "input_capacitance_n",
+    "feedback_capacitance_p", "feedback_capacitance_n",
+    "output_capacitance_p",  "output_capacitance_n",
+    "la_gain", "la_bandwidth", "la_limit",
+    "noise_current", "injector_current",
+]
+
+SINE_FREQUENCY = 10e6
+SINE_AMPLITUDE = 1e-6
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def parameter_lines(parameters):
+    """Overrides of brurx_model, one a line, for the bench's instance."""
+    lines = []
+    for name in MODEL_PARAMETERS:
+        value = parameters.get(name)
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"no finite block figure {name}")
+        lines.append(f"        .{name.upper():<24}({value:.9g}),")
+    return "\n".join(lines) + "\n"
+
+
+def write_parameters(folder, parameters):
+    folder = Path(folder)
+    (folder / "brurx_model_parameters.svh").write_text(
+        "// brurx_model_parameters.svh, written by benches/model.py from the block runs\n"
+        + parameter_lines(parameters))
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=2, sort_keys=True) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Runs of the model
+# ------------------------------------------------------------------------------
+# Each run compiles the bench with its settings, since Icarus sets parameters
+# at compile time, and runs in folder, which holds the parameter file.
+
+def run_model(folder, name, **settings):
+    folder = Path(folder).resolve()
+    program = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(program)]
+    command += [f"-Pbrurx_model_tb.{key}={value}" for key, value in settings.items()]
+    command += [str(MODEL), str(BENCH)]
+    for step in (command, ["vvp", "-n", program.name]):
+        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / f"{name}.log").open("a").write(log)
+        if result.returncode != 0 or "error" in log.lower():
+            raise MeasureError(f"{step[0]} failed on {name}, see {name}.log")
+    return log
+
+
+def model_transimpedance(folder):
+    """Differential Zt of the model in dBOhm from a small sine on the light, and the mean pole of its rails."""
+    (Path(folder) / "model_sine.txt").unlink(missing_ok=True)
+    log = run_model(folder, "sine", MODE=0, FREQUENCY=SINE_FREQUENCY, AMPLITUDE=SINE_AMPLITUDE)
+    times, values = read_sine(Path(folder) / "model_sine.txt")
+    poles = printed_poles(log)
+    return 20 * math.log10(sine_amplitude(times, values, SINE_FREQUENCY) / SINE_AMPLITUDE), sum(poles) / 2
+
+
+def printed_poles(log):
+    found = dict(re.findall(r"^(pole_[pn]) = (\S+)$", log, re.MULTILINE))
+    try:
+        poles = [float(found["pole_p"]), float(found["pole_n"])]
+    except (KeyError, ValueError):
+        raise MeasureError("the sine run printed no readable pole_p and pole_n") from None
+    if not all(math.isfinite(pole) and pole > 0 for pole in poles):
+        raise MeasureError(f"poles {poles} are not positive")
+    return poles
+
+
+def model_errors(folder, name, skip=20, **settings):
+    """PRBS7 errors of the model: errors, latency and bits compared."""
+    (Path(folder) / "model_prbs.txt").unlink(missing_ok=True)
+    run_model(folder, name, MODE=1, **settings)
+    sent, received = read_prbs(Path(folder) / "model_prbs.txt")
+    if len(sent) != settings.get("BITS", len(sent)):
+        raise MeasureError(f"{name} recorded {len(sent)} bits")
+    return error_count(sent, received, skip)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+# model_zt is the model's own transimpedance, simulated from its parameters.
+# The transistor figure it is compared with comes from the AC run of the same
+# corner, and only enters the difference. The 1.25 Gb/s run is judged at tt
+# and printed at every corner.
+
+def main():
+    try:
+        folder, header, netlist = environment()
+        parameters = block_parameters(folder, header, netlist)
+        write_parameters(folder, parameters)
+        zt_db, pole = model_transimpedance(folder)
+        figures    = {"zt_db": zt_db, "zt_diff_db": zt_db - parameters["transistor_zt_db"], "pole_hz": pole}
+        errors, latency, bits = model_errors(folder, "prbs_1g25", BIT_RATE=1.25e9, IPP=20e-6, IBG=10e-6, BITS=1016)
+        figures.update({"errors_1g25": errors, "latency_1g25": latency, "bits_1g25": bits})
+    except (MeasureError, OSError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in sorted(parameters.items()):
+        print(f"{name} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,181 @@
+// ==============================================================================
+// brurx_model.sv                     real-number model of the receiver channel
+// ==============================================================================
+
+`timescale 1ns/1ps
+
+// The defaults are the block figures of the model bench at tt on the extracted
+// core, and the delays of the selftest bench at tt. A chip simulation at
+// another corner sets the figures of that corner.
+
+module brurx_model #(
+    // TIA of each rail
+    parameter real FEEDBACK_RESISTANCE_P  = 3949.0,
+    parameter real FEEDBACK_RESISTANCE_N  = 3949.0,
+    parameter real TRANSCONDUCTANCE_P     = 6.742e-3,
+    parameter real TRANSCONDUCTANCE_N     = 6.742e-3,
+    parameter real OUTPUT_CONDUCTANCE_P   = 423.9e-6,
+    parameter real OUTPUT_CONDUCTANCE_N   = 423.9e-6,
+    parameter real INPUT_CAPACITANCE_P    = 169.8e-15,
+    parameter real INPUT_CAPACITANCE_N    = 169.2e-15,
+    parameter real FEEDBACK_CAPACITANCE_P = 19.23e-15,
+    parameter real FEEDBACK_CAPACITANCE_N = 19.31e-15,
+    parameter real OUTPUT_CAPACITANCE_P   = 227.6e-15,
+    parameter real OUTPUT_CAPACITANCE_N   = 227.2e-15,
+
+    // Limiting amplifier
+    parameter real LA_GAIN                = 11.81,
+    parameter real LA_BANDWIDTH           = 965.3e6,
+    parameter real LA_LIMIT               = 0.7776,
+
+    // Decision and test current
+    parameter real OFFSET_CURRENT         = 0.0,
+    parameter real NOISE_CURRENT          = 0.1737e-6,
+    parameter int  NOISE_SEED             = 1,
+    parameter real INJECTOR_CURRENT       = 16.27e-6,
+
+    // Timing from the clock input, selftest bench at tt
+    parameter real CLOCK_TO_SAMPLE        = 317e-12,
+    parameter real CLOCK_TO_OUTPUT        = 249e-12,
+    parameter real CLOCK_TO_TEST          = 229e-12,
+
+    // Operating range
+    parameter real REFERENCE_CURRENT      = 20e-6,
+    parameter real SUPPLY_LOW             = 1.08,
+    parameter real SUPPLY_HIGH            = 1.32,
+
+    parameter real STEP                   = 5e-12
+) (
+    input  real  inp,
+    input  real  inn,
+    input  logic clk,
+    input  real  iref,
+    input  logic test_en,
+    input  logic tx_bit,
+    output logic dout,
+    input  real  vdd,
+    input  real  vss
+);
+
+    localparam real PI         = 3.14159265358979;
+    localparam real NANOSECOND = 1e9;
+
+    // --------------------------------------------------------------------------
+    // Transimpedance and pole of one rail
+    // --------------------------------------------------------------------------
+    // Zt = Rf (1 - 1/(gm Rf)) a/(1+a) with a = gm/go, architecture section 3.
+    // The pole is the first-order term of the TIA's denominator with Ci, Cf
+    // and Co, G (gm + go) / ((go + G)(Ci + Cf) + Cf (gm - G) + Co G). The
+    // second-order term and the zero at gm/Cf are left out, which puts the
+    // pole 8 % to 17 % below the transistors' bandwidth at the four corners.
+
+    function automatic real transimpedance(input real rf, input real gm, input real go);
+        real a;
+        a = gm / go;
+        return rf * (1.0 - 1.0 / (gm * rf)) * a / (1.0 + a);
+    endfunction
+
+    function automatic real pole(input real rf, input real gm, input real go,
+                                 input real ci, input real cf, input real co);
+        real g;
+        g = 1.0 / rf;
+        return g * (gm + go) / (2.0 * PI * ((go + g) * (ci + cf) + cf * (gm - g) + co * g));
+    endfunction
+
+    localparam real ZT_P     = transimpedance(FEEDBACK_RESISTANCE_P, TRANSCONDUCTANCE_P, OUTPUT_CONDUCTANCE_P);
+    localparam real ZT_N     = transimpedance(FEEDBACK_RESISTANCE_N, TRANSCONDUCTANCE_N, OUTPUT_CONDUCTANCE_N);
+    localparam real ZT       = (ZT_P + ZT_N) / 2.0;
+    localparam real POLE_P   = pole(FEEDBACK_RESISTANCE_P, TRANSCONDUCTANCE_P, OUTPUT_CONDUCTANCE_P,
+                                    INPUT_CAPACITANCE_P, FEEDBACK_CAPACITANCE_P, OUTPUT_CAPACITANCE_P);
+    localparam real POLE_N   = pole(FEEDBACK_RESISTANCE_N, TRANSCONDUCTANCE_N, OUTPUT_CONDUCTANCE_N,
+                                    INPUT_CAPACITANCE_N, FEEDBACK_CAPACITANCE_N, OUTPUT_CAPACITANCE_N);
+
+    // Each section steps exactly for an input held over one step.
+    localparam real DECAY_P  = $exp(-2.0 * PI * POLE_P * STEP);
+    localparam real DECAY_N  = $exp(-2.0 * PI * POLE_N * STEP);
+    localparam real DECAY_LA = $exp(-2.0 * PI * LA_BANDWIDTH * STEP);
+
+    // Low-frequency delay of the two poles, for benches that centre the clock
+    localparam real GROUP_DELAY = 1.0 / (2.0 * PI * (POLE_P + POLE_N) / 2.0) + 1.0 / (2.0 * PI * LA_BANDWIDTH);
+
+    // --------------------------------------------------------------------------
+    // Test current
+    // --------------------------------------------------------------------------
+    // tx_bit is retimed by a flop on the rising edge, as in the channel. In
+    // test mode the injector steers half of INJECTOR_CURRENT to the rail of
+    // the bit, so the differential current swings by INJECTOR_CURRENT.
+
+    logic tx_data = 1'bx;
+
+    always @(posedge clk)
+        tx_data <= #(CLOCK_TO_TEST * NANOSECOND) tx_bit;
+
+    real injected_p;
+    real injected_n;
+    bit  injected_known;
+
+    always @* begin
+        injected_known = test_en === 1'b0 || (test_en === 1'b1 && (tx_data === 1'b0 || tx_data === 1'b1));
+        injected_p     = test_en === 1'b1 && tx_data === 1'b1 ? INJECTOR_CURRENT / 2.0 : 0.0;
+        injected_n     = test_en === 1'b1 && tx_data === 1'b0 ? INJECTOR_CURRENT / 2.0 : 0.0;
+    end
+
+    // --------------------------------------------------------------------------
+    // TIA and LA
+    // --------------------------------------------------------------------------
+    // Currents are photocurrents, drawn out of the TIA inputs, so each TIA
+    // output rises with its current. The outputs are changes from the dark
+    // operating point. The LA limits with tanh ahead of its pole, as a pair
+    // whose current saturates drives a loaded output node.
+
+    real current_p = 0.0;
+    real current_n = 0.0;
+    real tia_p     = 0.0;
+    real tia_n     = 0.0;
+    real tia       = 0.0;
+    real la        = 0.0;
+
+    always #(STEP * NANOSECOND) begin
+        current_p = inp + injected_p + OFFSET_CURRENT / 2.0;
+        current_n = inn + injected_n - OFFSET_CURRENT / 2.0;
+        tia_p     = ZT_P * current_p + (tia_p - ZT_P * current_p) * DECAY_P;
+        tia_n     = ZT_N * current_n + (tia_n - ZT_N * current_n) * DECAY_N;
+        tia       = tia_p - tia_n;
+        la        = LA_LIMIT * $tanh(LA_GAIN * tia / LA_LIMIT) + (la - LA_LIMIT * $tanh(LA_GAIN * tia / LA_LIMIT)) * DECAY_LA;
+    end
+
+    // --------------------------------------------------------------------------
+    // Decision and retiming
+    // --------------------------------------------------------------------------
+    // The slicer decides CLOCK_TO_SAMPLE after the rising edge and its SR
+    // latch holds the bit, which the dout flop takes on the next rising edge.
+    // The input noise is drawn once a decision and referred to the LA output
+    // by the small-signal gain. Where the LA limits this overstates the
+    // noise, so error counts near the limit are pessimistic. Without bias,
+    // supply or a known test current the decision is unknown.
+
+    integer seed    = NOISE_SEED;
+    real    noise   = 0.0;
+    logic   decided = 1'bx;
+    bit     powered;
+
+    assign powered = iref > REFERENCE_CURRENT / 2.0 && vdd - vss >= SUPPLY_LOW && vdd - vss <= SUPPLY_HIGH;
+
+    always @(posedge clk)
+        fork
+            begin
+                #(CLOCK_TO_SAMPLE * NANOSECOND);
+                noise = NOISE_CURRENT * $dist_normal(seed, 0, 1000000) / 1.0e6;
+                if (powered && injected_known)
+                    decided = la + LA_GAIN * ZT * noise > 0.0;
+                else
+                    decided = 1'bx;
+            end
+        join_none
+
+    initial dout = 1'bx;
+
+    always @(posedge clk)
+        dout <= #(CLOCK_TO_OUTPUT * NANOSECOND) decided;
+
+endmodule
