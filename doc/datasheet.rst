@@ -22,12 +22,64 @@ corners as the front end does, so the self-test samples near the middle of
 the injected data at every corner. A NAND SR latch holds the decision and a
 kit flop retimes it on the next rising edge of the buffered clock.
 
-In test mode a mirrored current of 8 uA is steered to one TIA input or the
-other by the retimed PRBS7 bit of the self-test logic, and the checker counts
-the errors of the retimed decisions. Outside test mode the same sink is
-steered to a dump at vdd, so the bias sees no step when the test starts.
+In test mode an injector replaces the light with a current steered by the
+PRBS7 bit of the self-test logic, brurx_selftest, which counts the errors of
+the retimed decisions (Section 7). A real-number model of the channel,
+brurx_model, serves chip simulations and takes its parameters from the
+extracted core at each corner (Section 8).
 
-2 Ports
+2 Block diagram
+===============
+
+The channel is built from the blocks below. afe holds both TIAs and the LA
+and is the drawn core. The other blocks are schematics, and the clock buffer
+and the two flops are kit cells.
+
+.. code-block:: text
+
+    light_p ->|PD|--inp--+--[tia]--tiap--+                  +--[slicer]--q--[flop]--> dout
+                         |  (sink)       +--[la 1]--[la 2]--+     ^            ^
+    light_n ->|PD|--inn--+--[tia]--tian--+                    clk_sample    clk_buf
+                         |                                        ^            ^
+                 [injector]<--tx_data--[flop]<-- tx_bit    clk -->[clock buffer and delay]
+                     ^ nbias
+    iref -->[bias]---+--> sinks, LA tails, injector     [brurx_selftest] --> test_pass,
+                                                                            test_errors[7:0]
+
+2.1 Blocks
+----------
+
+The main devices and their currents at typical are listed below. The
+inverter current was read from the operating point of the tia_ac run at tt on
+the schematic, and the other currents are the mirror ratios from the 20 uA
+reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Operating point
+   * - tia
+     - inverter of 12 um / 0.13 um NMOS (4 fingers) and 36 um / 0.13 um PMOS
+       (8 fingers), rppd Rf of 4.0 kOhm at 1 um by 15.1 um, sink of ten
+       strings of two 2 um / 1 um units in series
+     - 0.39 mA in the inverter, 50 uA in the sink
+   * - la
+     - stage 1 pair 50 um / 0.35 um (8 fingers) with 850 Ohm loads, stage 2 pair
+       28 um / 0.25 um with 2.7 kOhm loads
+     - tails of 600 uA and 300 uA
+   * - slicer
+     - StrongARM latch with an 8 um / 0.25 um input pair, NAND SR latch
+     - dynamic
+   * - injector
+     - sink of 1.58 um / 1 um, three steering switches of 2 um / 0.13 um
+     - 8 uA
+   * - bias
+     - diode of 4 um / 1 um, 1.3 kOhm rppd filter on nbias
+     - 20 uA
+
+3 Ports
 =======
 
 The channel top, brurx_rx, has the ports below.
@@ -90,180 +142,747 @@ The self-test logic, brurx_selftest, has the ports below.
      - out
      - saturating error count, 255 when no latency locks
 
-3 Blocks
-========
-
-The main devices and their currents at typical are listed below. The
-inverter current was read from the operating point of the tia_ac run at tt on
-the schematic, and the other currents are the mirror ratios from the 20 uA
-reference.
+The model of Section 8, brurx_model, has the ports of brurx_rx. The table
+below gives the ports whose type differs.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Devices
-     - Operating point
-   * - tia
-     - inverter of 12 um / 0.13 um NMOS (4 fingers) and 36 um / 0.13 um PMOS
-       (8 fingers), rppd Rf of 4.0 kOhm at 1 um by 15.1 um, sink of ten
-       strings of two 2 um / 1 um units in series
-     - 0.39 mA in the inverter, 50 uA in the sink
-   * - la
-     - stage 1 pair 50 um / 0.35 um (8 fingers) with 850 Ohm loads, stage 2 pair
-       28 um / 0.25 um with 2.7 kOhm loads
-     - tails of 600 uA and 300 uA
-   * - slicer
-     - StrongARM latch with an 8 um / 0.25 um input pair, NAND SR latch
-     - dynamic
-   * - injector
-     - sink of 1.58 um / 1 um, three steering switches of 2 um / 0.13 um
-     - 8 uA
-   * - bias
-     - diode of 4 um / 1 um, 1.3 kOhm rppd filter on nbias
-     - 20 uA
+   * - Port
+     - Type
+     - Function
+   * - inp, inn
+     - real, A
+     - photocurrent of rail p and rail n, drawn out of the TIA input
+   * - iref
+     - real, A
+     - reference current, 20 uA
+   * - vdd, vss
+     - real, V
+     - supply, 1.08 V to 1.32 V between them
 
-4 Performance
-=============
+4 Operating conditions
+======================
 
-Every figure below comes from `signoff run signoff/brurx.toml`, run by make
-test on the sources of this release, from the benches channel_prbs, tia_ac,
-tia_stb, startup, offset, selftest and injector, and from la_headroom and
-slicer_timing for the project rows. The core afe is simulated from the
-netlist extracted from its drawn layout, and bias, injector and slicer from
-their schematics. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C),
-ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), and the table gives the
-worst corner of each row.
+The channel is specified and signed off over the conditions below. The
+photodiode is the bench model of the specification, a 30 um by 30 um
+graded-junction N+N/P diode with 37 fF of array wiring, 100 fF per input.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - reference current iref
+     -
+     - 20
+     -
+     - uA
+   * - clock frequency
+     -
+     - 800
+     -
+     - MHz
+   * - differential photocurrent, peak to peak
+     - 8
+     - 20
+     -
+     - uA
+   * - background photocurrent on each rail
+     - 0
+     - 10
+     - 20
+     - uA
+   * - capacitance on each input, diode and wiring
+     -
+     - 100
+     -
+     - fF
+
+The four corners of the sign-off are tt (1.2 V, 27 C, typical devices and
+passives), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), both with slow
+devices and high resistors and capacitors, and ff_cold (1.32 V, -40 C) with
+fast devices and low passives. The other crossings of the ranges are in
+Section 11.
+
+5 Electrical characteristics
+============================
+
+Every figure of this section comes from one run of .ci/run on a clean clone
+of the sources of this release, whose `make test` runs `signoff run
+signoff/brurx.toml`. The
+core afe is simulated from the netlist that Magic extracts from its drawn
+layout, with capacitance only, and bias, injector and slicer from their
+schematics. The minimum and maximum are taken over the four corners of
+Section 4 where the row runs at every corner, and the typical figure is
+that at tt. The source column says whether the figure comes from the
+transistors with the extracted afe, from the model or from the RTL. The
+table below gives the rows of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
      - Limit
-     - Worst figure
-     - Corner
-   * - PRBS7 errors, 20 uA pp, background 0 to 20 uA
-     - 0 bits
-     - 0 bits
-     - tt
+     - Source
+     - Run
    * - PRBS7 errors, 20 uA pp, 10 uA background
-     - 0 bits
-     - 0 bits
-     - every corner
-   * - PRBS7 errors, 8 uA pp
-     - 0 bits
-     - 0 bits
-     - tt
-   * - supply power
-     - 8 mW
-     - 2.33 mW
-     - tt
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0
+     - extracted afe
+     - channel_prbs
+   * - PRBS7 errors, 20 uA pp, background 0 and 20 uA, tt
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0
+     - extracted afe
+     - channel_prbs
+   * - PRBS7 errors, 8 uA pp, background 0 and 10 uA, tt
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0
+     - extracted afe
+     - channel_prbs
+   * - supply power, 800 Mb/s, 20 uA pp, tt
+     - 
+     - 2.33
+     - 
+     - mW
+     - 8 max
+     - extracted afe
+     - channel_prbs
    * - differential transimpedance
-     - 68 dBOhm
-     - 70.2 dBOhm
-     - ff_cold
-   * - -3 dB bandwidth
-     - 500 MHz
-     - 570 MHz
-     - ss_cold
-   * - input noise, 1 MHz to 1.2 GHz (estimate from .noise)
-     - 0.8 uA
-     - 0.179 uA
-     - ss_hot
+     - 70.22 (ff_cold)
+     - 71.04
+     - 71.73 (ss_hot)
+     - dBOhm
+     - 68 min
+     - extracted afe
+     - tia_ac
+   * - -3 dB bandwidth, 100 fF per input
+     - 570 (ss_cold)
+     - 1062
+     - 1274 (ff_cold)
+     - MHz
+     - 500 min
+     - extracted afe
+     - tia_ac
+   * - input noise, 1 MHz to 1.2 GHz
+     - 0.174 (tt)
+     - 0.174
+     - 0.179 (ss_hot)
+     - uA rms
+     - 0.8 max
+     - extracted afe, .noise
+     - tia_ac
    * - TIA loop phase margin
-     - 45 deg
-     - 65.1 deg
-     - ss_cold
+     - 65.1 (ss_cold)
+     - 68.7
+     - 72.9 (ff_cold)
+     - deg
+     - 45 min
+     - extracted afe
+     - tia_stb
    * - start-up after the supply ramp
-     - 100 ns
-     - 76.3 ns
-     - ss_hot
-   * - offset sigma, 30 samples
-     - 2.5 uA
-     - 0.993 uA
-     - tt
+     - 52.50 (ff_cold)
+     - 61.25
+     - 76.25 (ss_hot)
+     - ns
+     - 100 max
+     - extracted afe
+     - startup
+   * - input offset sigma, 30 samples, tt
+     - 
+     - 0.993
+     - 
+     - uA
+     - 2.5 max
+     - extracted afe
+     - offset
    * - self-test pass, diodes dark
      - 1
      - 1
-     - every corner
-   * - self-test errors
-     - 0 bits
-     - 0 bits
-     - every corner
+     - 1
+     - 
+     - 1
+     - extracted afe and RTL
+     - selftest
+   * - self-test errors, diodes dark
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0
+     - extracted afe and RTL
+     - selftest
    * - injected test current (stretch)
-     - 14.4 to 17.6 uA
-     - 14.80 uA
-     - ss_cold
+     - 14.80 (ss_cold)
+     - 16.27
+     - 17.16 (ff_cold)
+     - uA pp
+     - 14.4 to 17.6
+     - extracted afe
+     - injector
+   * - transimpedance on the model
+     - 70.24 (ff_cold)
+     - 71.07
+     - 71.77 (ss_hot)
+     - dBOhm
+     - 68 min
+     - model
+     - model
+   * - model less the transistors
+     - 0.024 (ff_cold)
+     - 0.032
+     - 0.072 (ss_cold)
+     - dB
+     - -1 to 1
+     - model and extracted afe
+     - model
+   * - PRBS7 errors at 1.25 Gb/s, 20 uA pp, tt (stretch)
+     - 
+     - 0
+     - 
+     - bits
+     - 0
+     - model
+     - model
 
-make mismatch runs channel_prbs at 8 uA pp and 10 uA of background at tt
-over ten fixed seeds of mismatch, outside CI. On the extracted afe no seed
-had an error, as doc/mismatch.txt records.
+The input noise is an estimate from .noise, since ngspice has no periodic
+noise analysis, and the specification asks for it at tt and ss_hot. The
+offset is the sigma of 30 fixed-seed samples of mismatch at tt. make
+mismatch runs channel_prbs at 8 uA pp and 10 uA of background at tt over ten
+fixed seeds of mismatch, outside CI. On the extracted afe no seed had an
+error, as doc/mismatch.txt records.
 
-The project adds its own rows for the design targets of the plan.
+The self-test logic is judged in Icarus and through the kit's OpenROAD flow,
+in the same run. The table below gives its rows.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Parameter
+     - Figure
+     - Unit
      - Limit
-     - Worst figure
-     - Corner
+     - Source
+     - Run
+   * - self-test logic bench failures
+     - 0
+     - 
+     - 0 max
+     - RTL
+     - logic
+   * - unknown outputs after reset
+     - 0
+     - 
+     - 0 max
+     - RTL
+     - logic
+   * - routing violations
+     - 0
+     - 
+     - 0 max
+     - routed logic
+     - flow
+   * - worst setup slack, 5 % derate
+     - 0.0401
+     - ns
+     - 0 min
+     - routed logic
+     - flow
+   * - worst hold slack, 5 % derate
+     - 0.060
+     - ns
+     - 0 min
+     - routed logic
+     - flow
+
+The project adds rows of its own for the design targets of the plan, in the
+same run. The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Target
+     - Run
    * - LA stage-1 tail Vds - Vdsat, dark
-     - 50 mV
-     - 80.6 mV
-     - ss_cold
+     - 80.6 (ss_cold)
+     - 197.6
+     - 302.2 (ff_cold)
+     - mV
+     - 50 min
+     - la_headroom
    * - LA stage-2 tail Vds - Vdsat, dark
-     - 100 mV
-     - 115.6 mV
-     - ss_hot
-   * - SR latch settled after the edge
-     - 450 ps
-     - 422 ps
-     - ss_hot
-   * - SR latch still after the edge
-     - 100 ps
-     - 106 ps
-     - ff_cold
+     - 115.6 (ss_hot)
+     - 295.5
+     - 464.6 (ff_cold)
+     - mV
+     - 100 min
+     - la_headroom
+   * - SR latch output settled after the edge
+     - 164 (ff_cold)
+     - 251
+     - 422 (ss_hot)
+     - ps
+     - 450 max
+     - slicer_timing
+   * - SR latch output unchanged after the edge
+     - 106 (ff_cold)
+     - 166
+     - 288 (ss_hot)
+     - ps
+     - 100 min
+     - slicer_timing
    * - sample position in the injected data
-     - 0.3 UI
-     - 0.336 UI
-     - ff_cold
+     - 0.336 (ff_cold)
+     - 0.387
+     - 0.461 (ss_hot)
+     - UI
+     - 0.3 min
+     - selftest
    * - LA zero crossing to the next sampling edge
-     - 0.1 UI
-     - 0.446 UI
-     - ss_cold
+     - 0.446 (ss_cold)
+     - 0.543
+     - 0.597 (ss_hot)
+     - UI
+     - 0.1 min
+     - channel_prbs
    * - sampling edge to the next LA zero crossing
-     - 0.1 UI
-     - 0.401 UI
+     - 0.401 (ss_hot)
+     - 0.456
+     - 0.516 (ss_cold)
+     - UI
+     - 0.1 min
+     - channel_prbs
+
+6 Timing
+========
+
+clk is the bench clock of 800 MHz, and its rising edge is the reference of
+every delay. The slicer samples on the buffered clock delayed by eight kit
+inverters. dout carries the decision of the previous rising edge and
+changes shortly after the next one, so a receiver of dout takes it on the
+rising edge after that. tx_bit is retimed by a kit flop on the rising edge
+before it steers the injector. The table below gives the delays from the
+clk pin, measured by the selftest bench in the same run, with the channel's
+own clock buffer, slicer and flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay from clk
+     - tt
      - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - clk to the buffered clock, median
+     - 71
+     - 106
+     - 107
+     - 52
+     - ps
+   * - clk to the slicer's clock, median
+     - 317
+     - 495
+     - 497
+     - 216
+     - ps
+   * - clk to the injected data, median
+     - 229
+     - 357
+     - 364
+     - 155
+     - ps
+   * - clk to a change of dout, least
+     - 244
+     - 384
+     - 387
+     - 168
+     - ps
+   * - clk to a change of dout, most
+     - 253
+     - 394
+     - 401
+     - 171
+     - ps
 
-The curve below shows the differential transimpedance at the four corners,
-from `make plots` on the schematic with estimated wire loads, before the
-core was drawn.
+channel_prbs measures the dout flop's margins against the kit's setup of
+0.191 ns and hold of 0.0855 ns. In the same run the least setup margin is
+0.315 ns at ss_hot and the least hold margin is 0.213 ns at ff_cold.
 
-.. image:: tia_zt.png
-
-The eye below shows the LA output at 8 uA pp and 10 uA of background at
-typical, from the channel_prbs run of `make plots` on the same schematic.
-
-.. image:: la_eye.png
-
-5 Self-test
+7 Test mode
 ===========
+
+With test_en high the injector steers a mirrored current of 8 uA to one TIA
+input or the other by the retimed bit of brurx_selftest, a differential
+current of 16 uA pp, and the diodes stay dark. Outside test mode the same
+sink is steered to a dump at vdd, so the bias sees no step when the test
+starts.
 
 After test_en rises and rst_n is released through two flops, the checker
 waits 16 cycles and then locks to the loop latency of 1 to 6 cycles at which
 16 received bits match the delayed generator sequence. A stuck or inverted
 channel never locks and reads 255. Each compare uses ===, so an unknown bit
 counts as an error. The error bit is registered before the 8-bit counter.
-test_pass rises only after 127 bits have been compared since lock with no
-error and 64 ones in the reference window. The received bit, the match flags
-and the expected bit are registered for timing at 800 MHz on the slow cells,
-so the lock and the first compare come a few cycles later than the plan
-gives. The counts of the windows are LFSR counts, and test_errors is an 8-bit
-binary count.
+The received bit, the match flags and the expected bit are registered for
+timing at 800 MHz on the slow cells, so the lock and the first compare come
+a few cycles later than the plan gives. The counts of the windows are LFSR
+counts, and test_errors is an 8-bit binary count.
 
-6 Drawn core
+The pass rule of a die is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Pass
+     - Meaning
+   * - test_pass
+     - 1
+     - 127 bits compared since lock with no error, and 64 ones in the
+       reference window
+   * - test_errors[7:0]
+     - 0
+     - errors since lock, saturating at 255, and 255 when no latency locks
+
+test_pass cannot rise earlier than 161 cycles after test_en rises, the two
+release flops, the 16-cycle hold-off, at least 16 cycles of lock and 127
+compared bits. The logic benches read the outputs 420 cycles after test_en
+rises. The selftest bench runs the whole channel in
+transistors with the logic through d_cosim, and passes with no error at
+every corner (Section 5).
+
+8 Channel model
+===============
+
+brurx_model (rtl/brurx_model.sv) is a real-number model of the channel in
+SystemVerilog for chip simulations. It is not for synthesis and runs in
+Icarus Verilog with -g2012. Its ports are those of brurx_rx, with the two
+photocurrents, iref, vdd and vss as reals in A and V. Each rail's TIA follows
+Zt = Rf (1 - 1/(gm Rf)) a/(1+a) with a = gm/go and one pole at
+G (gm + go) / (2 pi ((go + G)(Ci + Cf) + Cf (gm - G) + Co G)), where G is
+1/Rf. The LA limits as LA_LIMIT tanh(LA_GAIN v / LA_LIMIT) ahead of its own
+pole at LA_BANDWIDTH. The slicer decides CLOCK_TO_SAMPLE after each rising
+clock edge on the LA output plus a seeded Gaussian input noise of
+NOISE_CURRENT rms, which is drawn once a decision and referred to the LA
+output by the small-signal gain. OFFSET_CURRENT adds an input offset. The
+decision is held and taken to dout CLOCK_TO_OUTPUT after the next rising
+edge, as the SR latch and the dout flop do. tx_bit is retimed on the rising
+edge and, in test mode, steers INJECTOR_CURRENT / 2 to the rail of the bit.
+Without iref, with the supply out of range or with an unknown test current,
+the decision is unknown.
+
+8.1 Parameters
+--------------
+
+The model bench (model, a command bench of `signoff run
+signoff/brurx.toml`) simulates afe, bias, injector and slicer at its corner
+through port-level AC, DC and noise runs, with afe extracted from its layout.
+Each rail's admittance is read with the other rail in antiphase (design
+failures, Section 6.1), and no device is probed by name. The table below
+gives the parameters of each corner from the run that the results of
+Section 5 come from. The defaults of brurx_model are the tt column, and
+its delays are the tt figures of Section 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - Rf, rail p
+     - 3949.5
+     - 4418.4
+     - 4300.9
+     - 3532.5
+     - Ohm
+   * - Rf, rail n
+     - 3949.5
+     - 4418.4
+     - 4300.9
+     - 3532.5
+     - Ohm
+   * - gm, rail p
+     - 6.742
+     - 3.644
+     - 1.812
+     - 12.205
+     - mS
+   * - gm, rail n
+     - 6.742
+     - 3.644
+     - 1.812
+     - 12.205
+     - mS
+   * - go, rail p
+     - 423.9
+     - 250.7
+     - 98.0
+     - 749.1
+     - uS
+   * - go, rail n
+     - 423.9
+     - 250.7
+     - 98.0
+     - 749.1
+     - uS
+   * - Ci, rail p, with the diode
+     - 169.8
+     - 176.8
+     - 169.4
+     - 163.5
+     - fF
+   * - Ci, rail n, with the diode
+     - 169.2
+     - 176.2
+     - 168.8
+     - 162.9
+     - fF
+   * - Cf, rail p
+     - 19.23
+     - 18.60
+     - 18.93
+     - 19.94
+     - fF
+   * - Cf, rail n
+     - 19.31
+     - 18.68
+     - 19.01
+     - 20.02
+     - fF
+   * - Co, rail p
+     - 227.6
+     - 213.4
+     - 242.0
+     - 243.6
+     - fF
+   * - Co, rail n
+     - 227.2
+     - 212.8
+     - 241.7
+     - 243.3
+     - fF
+   * - LA_GAIN
+     - 11.81
+     - 8.49
+     - 17.30
+     - 14.62
+     - V/V
+   * - LA_BANDWIDTH
+     - 965.3
+     - 933.0
+     - 817.1
+     - 1003.4
+     - MHz
+   * - LA_LIMIT
+     - 0.778
+     - 0.759
+     - 0.796
+     - 0.762
+     - V
+   * - NOISE_CURRENT
+     - 0.1737
+     - 0.1791
+     - 0.1348
+     - 0.1609
+     - uA rms
+   * - INJECTOR_CURRENT
+     - 16.27
+     - 15.60
+     - 14.80
+     - 17.16
+     - uA pp
+   * - TIA pole of the model, mean of the rails
+     - 930
+     - 684
+     - 476
+     - 1176
+     - MHz
+   * - transistor -3 dB frequency
+     - 1061
+     - 808
+     - 570
+     - 1273
+     - MHz
+
+The model's pole lies 8 % to 17 % below the transistors' -3 dB frequency,
+because the lumped output capacitance holds the Miller capacitance of the
+LA input (design failures, Section 6.3). Eyes and error counts from the
+model are therefore pessimistic.
+
+8.2 Agreement with the transistors
+----------------------------------
+
+The model bench runs brurx_model in Icarus on a 1 uA pp sine of light at
+10 MHz and measures its transimpedance from the model's own TIA output. It
+subtracts the differential transimpedance of the transistors from an AC run
+of the same corner. The model's figure is simulated from its parameters, not
+copied from the transistor figure. The table below gives both at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - model transimpedance, model.zt_db
+     - 71.068
+     - 71.769
+     - 71.019
+     - 70.240
+     - dBOhm
+   * - transistor transimpedance
+     - 71.036
+     - 71.725
+     - 70.947
+     - 70.216
+     - dBOhm
+   * - model less transistors, model.zt_diff_db
+     - 0.032
+     - 0.044
+     - 0.072
+     - 0.024
+     - dB
+   * - PRBS7 errors at 1.25 Gb/s, 20 uA pp
+     - 0
+     - 0
+     - 0
+     - 0
+     - bits
+
+The planted fault feedback_resistor halves the one Rf length constant of the
+layout script and the schematic, so both rails change. signoff rebuilds the
+layout and the netlists with it. In the faults check of the same make test
+run, the model transimpedance read 63.89 dBOhm to 65.36 dBOhm, so model_zt
+failed at all four corners. A `signoff sim` of the model bench at the four
+corners on a copy of the project with the patch applied read Rf of 1804 Ohm
+to 2241 Ohm on each rail.
+
+8.3 Use in a chip simulation
+----------------------------
+
+A chip simulation instantiates brurx_model in place of brurx_rx and sets the
+parameters of its corner from the table of Section 8.1, and CLOCK_TO_SAMPLE,
+CLOCK_TO_OUTPUT and CLOCK_TO_TEST from the table of Section 6 (the slicer's
+clock, the dout delay and the injected data). STEP is the time step
+of the model, 5 ps by default, and a step of 25 ps still resolves the poles
+at 800 Mb/s. NOISE_SEED sets the noise draws, and OFFSET_CURRENT an offset
+for a given die, with a sigma of 0.99 uA from Section 5. The example below
+shows an instance at ss_cold with the LA parameters of that corner.
+
+.. code-block:: systemverilog
+
+    brurx_model #(
+        .LA_GAIN        (17.30),
+        .LA_BANDWIDTH   (817.1e6),
+        .OFFSET_CURRENT (1.0e-6),
+        .NOISE_SEED     (7)
+    ) channel (
+        .inp (photocurrent_p), .inn (photocurrent_n), .clk (clk), .iref (20e-6),
+        .test_en (test_en), .tx_bit (tx_bit), .dout (dout), .vdd (1.08), .vss (0.0)
+    );
+
+The self-test logic's bench closes the loop around the model
+(tests/logic/brurx_loop_tb.sv). brurx_selftest drives the model's injector
+and checks its retimed bit. The loop passes at the model's own latency of 3
+cycles and with 1 to 3 more cycles of wiring, and never passes one cycle past
+the latencies it searches. It passes with 1 uA of differential light of each
+sign and with 4 uA on one rail. Light of 20 uA on one rail, an inverted dout
+and a missing iref read 255 errors and never pass, and a pulse of light after
+a pass drops it. logic_bench counts the failures of this bench and of the
+bench of the logic alone.
+
+8.4 Long runs and bathtub
+-------------------------
+
+make long-prbs runs the model bench at every corner and then 10^6 bits of
+PRBS7 at 800 Mb/s on brurx_model, at 8 uA and 20 uA pp with 10 uA of
+background, the noise of each corner and a stated offset of 3.0 uA, about
+three sigma of the extracted offset. doc/long_prbs.txt records the runs. The
+table below gives their errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 8 uA pp
+     - 20 uA pp
+   * - tt
+     - 0 errors in 999980 bits
+     - 0 errors in 999980 bits
+   * - ss_hot
+     - 0 errors in 999980 bits
+     - 0 errors in 999980 bits
+   * - ss_cold
+     - 0 errors in 999980 bits
+     - 0 errors in 999980 bits
+   * - ff_cold
+     - 0 errors in 999980 bits
+     - 0 errors in 999980 bits
+
+make bathtub runs 10^5 bits at each point, with the same noise and offset,
+against the differential photocurrent at the nominal sampling instant and
+against the sampling phase at 8 uA pp. doc/bathtub.txt records every point.
+The table below gives the least current with no error at it and above it,
+and the range of phases with no error around the nominal instant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - No error from
+     - Phases with no error, 8 uA pp
+   * - tt
+     - 4 uA pp
+     - -0.40 to +0.35 UI
+   * - ss_hot
+     - 5 uA pp
+     - -0.35 to +0.30 UI
+   * - ss_cold
+     - 5 uA pp
+     - -0.35 to +0.25 UI
+   * - ff_cold
+     - 4 uA pp
+     - -0.40 to +0.35 UI
+
+9 Drawn core
 ============
 
 The core afe, both TIAs and the LA, is drawn by layout/afe.tcl with Magic's
@@ -310,8 +929,30 @@ capacitance that the schematic models. The tia_ac run at ss_cold gives
 570.3 MHz on the extracted core and 623.0 MHz on the schematic with no wire
 loads, so the wiring costs more bandwidth than the comparison alone shows.
 
-7 Crossings of the ranges
-=========================
+10 Curves
+=========
+
+The curve below shows the differential transimpedance of the TIA pair at the
+four corners, with the dark diodes on the inputs. It is drawn by `make
+plots` from tia_ac runs of `signoff sim` on the extracted afe.
+
+.. image:: tia_zt.png
+
+The eye below shows the differential LA output at 8 uA pp and 10 uA of
+background at tt, centred on the slicer's sampling edge. It is drawn by
+`make plots` from a channel_prbs run of `signoff sim` on the extracted afe.
+
+.. image:: la_eye.png
+
+The bathtub below shows the error ratio of brurx_model against the
+differential photocurrent and against the sampling phase at the four
+corners, from `make bathtub` (Section 8.4). A point with no error is drawn
+at one over the bits compared, as an upper bound.
+
+.. image:: bathtub.png
+
+11 Crossings of the ranges
+==========================
 
 Besides the four corners of the sign-off, the shortest bench of each block
 was run once, outside CI, at the crossings that the specification's ranges
@@ -427,10 +1068,10 @@ headroom of 52.5 mV at ss_low_cold against the 50 mV target, because the low
 resistors lift the TIA output less, and the transimpedance of 69.0 dBOhm
 there against 68 dBOhm. No crossing is kept as a row of its own.
 
-8 Open items
-============
+12 Open items
+=============
 
-The rows and parts not met or not built yet are listed in signoff/pending,
-which CI prints. All of them wait for the channel model, with its long PRBS
-runs, its bathtub and the planted fault of a feedback resistor of half its
-length. The curves of Section 4 are still those of the schematic.
+signoff/pending, which CI prints, holds no row. Every row of the
+specification is met, and every part is built. The start-up budget of 30 ns
+of the plan is not met, as the design failures record in Section 1.6, and
+the 100 ns row is.

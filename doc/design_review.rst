@@ -104,9 +104,10 @@ covers it. The last column says plainly whether that test exists yet.
      - Run-time budgets of 3 core-minutes for channel_prbs, 4 for selftest
        and 0.5 a sample for offset.
      - The CI log prints the run time of all benches together. It was 500 s
-       on 8 cores on the schematic, and 1378 s in the make test run of the
-       channel on the extracted afe. Each bench's own run time is not
-       printed yet.
+       on 8 cores on the schematic, 1378 s in the make test run of the
+       channel on the extracted afe, and 1183 s with the model bench in the
+       .ci/run of a clean clone, which took about 20.5 minutes in all. Each
+       bench's own run time is not printed yet.
 
 2 Findings on the drawn core and the model
 ==========================================

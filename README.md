@@ -43,18 +43,20 @@ The sources are arranged as the following table shows.
 | bias | schematics/bias.sch | NMOS mirror diode fed by iref |
 | brurx_rx | spice/brurx_rx.spice | the channel, with kit inverters for the clock and kit flops |
 | brurx_selftest | rtl/brurx_selftest.sv | PRBS7 generator, checker and saturating error counter |
+| brurx_model | rtl/brurx_model.sv | real-number model of the channel for chip simulations |
 
 ## 2 Results
 
 Every figure below was printed by `signoff run signoff/brurx.toml`, run by
-`make test` in the work tree on the sources of the commit that added this
-table. The core afe is simulated from the netlist that Magic extracts from
+`make test` from .ci/run on a clean clone of the commit that came just
+before this table. The core afe is simulated from the netlist that Magic extracts from
 its drawn layout, with capacitance only, and bias, injector and slicer from
 their schematics. The table that signoff writes labels these rows "met on the
 schematic", although its netlist folder holds the extracted afe.spice and the
 la_headroom run finds the 60 and 30 finger groups of the drawn tails. The
-channel model is not built, so no figure comes from the model. The worst
-corner of each row is given.
+model rows come from brurx_model with the parameters that the model bench
+reads from the extracted afe at the same corner. The worst corner of each
+row is given.
 
 | Row | Limit | Worst figure | Where | Run | Source |
 |---|---|---|---|---|---|
@@ -71,9 +73,9 @@ corner of each row is given.
 | self-test pass, diodes dark | 1 min | 1 | every corner | selftest | extracted afe and RTL |
 | self-test errors, diodes dark | 0 bits | 0 bits | every corner | selftest | extracted afe and RTL |
 | injected test current (stretch) | 14.4 to 17.6 uA | 14.802 uA | ss_cold | injector | extracted afe |
-| transimpedance on the model | 68 dBOhm min | not measured | | model | model not built |
-| model against transistors | 1 dB | not measured | | model | model not built |
-| PRBS7 errors at 1.25 Gb/s (stretch) | 0 bits | not measured | | model | model not built |
+| transimpedance on the model | 68 dBOhm min | 70.24 dBOhm | ff_cold | model | model |
+| model less the transistors | -1 to 1 dB | 0.072 dB | ss_cold | model | model and extracted afe |
+| PRBS7 errors at 1.25 Gb/s, 20 uA pp (stretch) | 0 bits | 0 bits | tt | model | model |
 | self-test logic bench failures | 0 | 0 | RTL | logic | RTL |
 | unknown outputs after reset | 0 | 0 | RTL | logic | RTL |
 | routing violations | 0 | 0 | flow | flow | routed logic |
@@ -105,14 +107,16 @@ channel_prbs also writes the retiming margins of the dout flop against the
 kit's setup of 0.191 ns and hold of 0.0855 ns into the post log of each run
 folder of the same run. The worst setup margin is 0.315 ns at ss_hot and the
 worst hold margin is 0.213 ns at ff_cold. The wiring bench of the same run
-reads the extracted capacitance of the TIA nodes (datasheet, Section 6). The
-planted faults sink_off and zero_seed, and layout_contact of the drawn core,
-were caught in the same runs.
+reads the extracted capacitance of the TIA nodes (datasheet, Section 9). The
+planted faults sink_off, feedback_resistor and zero_seed, and layout_contact
+of the drawn core, were caught in the same runs.
 
-Runs outside CI are recorded in doc/mismatch.txt (`make mismatch`), in the
-design failures (doc/failures.rst, the recorded self-test runs of
+Runs outside CI are recorded in doc/mismatch.txt (`make mismatch`),
+doc/long_prbs.txt (`make long-prbs`) and doc/bathtub.txt (`make bathtub`),
+in the design failures (doc/failures.rst, the recorded self-test runs of
 `make selftest-dc` and `make selftest-bridge`) and in the datasheet (the
-crossings of the ranges, `make crossings`).
+crossings of the ranges, `make crossings`, and the curves of `make plots`).
+The datasheet is doc/datasheet.rst.
 
 ## 3 Use
 
@@ -135,3 +139,16 @@ make test
 ```
 
 `make pending` prints the rows and parts that are not met or not built yet.
+
+The runs outside CI take the targets below. make plots and make bathtub
+draw with matplotlib, which they install from PyPI into build/plot-python
+the first time, since nothing else needs it.
+
+| Target | Runs | Record |
+|---|---|---|
+| `make long-prbs` | 10^6 PRBS7 bits on brurx_model at 8 and 20 uA pp, every corner | doc/long_prbs.txt |
+| `make bathtub` | brurx_model against photocurrent and sampling phase, every corner | doc/bathtub.txt, doc/bathtub.png |
+| `make plots` | tia_ac at every corner and channel_prbs at tt on the extracted afe | doc/tia_zt.png, doc/la_eye.png |
+| `make mismatch` | channel_prbs at 8 uA pp over ten seeds of mismatch | doc/mismatch.txt |
+| `make crossings` | the shortest bench of each block at the crossings of the ranges | datasheet, Section 11 |
+| `make selftest-dc`, `make selftest-bridge` | the selftest bench with dc light and with slow bridges | design failures, Section 4.2 |
