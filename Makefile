@@ -141,7 +141,9 @@ $(PLOT_VENV)/matplotlib.stamp:
 	$(PLOT_VENV)/bin/python -c "import matplotlib"
 	touch $@
 
-plots: all $(if $(filter $(PLOT_VENV)/%,$(PLOT_PYTHON)),$(PLOT_VENV)/matplotlib.stamp)
+PLOT_READY := $(if $(filter $(PLOT_VENV)/%,$(PLOT_PYTHON)),$(PLOT_VENV)/matplotlib.stamp)
+
+plots: all $(PLOT_READY)
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) tia_ac --corner $$corner --out build/plots/tia_ac_$$corner || exit 1; \
 	done
@@ -178,6 +180,6 @@ model-corners: all
 long-prbs: model-corners
 	MODEL_JOBS=$(MODEL_JOBS) python3 -m benches.model_long long-prbs $(MODEL_RUNS) doc/long_prbs.txt
 
-bathtub: model-corners $(if $(filter $(PLOT_VENV)/%,$(PLOT_PYTHON)),$(PLOT_VENV)/matplotlib.stamp)
+bathtub: model-corners $(PLOT_READY)
 	MODEL_JOBS=$(MODEL_JOBS) python3 -m benches.model_long bathtub $(MODEL_RUNS) build/bathtub doc/bathtub.txt
 	$(PLOT_PYTHON) doc/plots.py bathtub build/bathtub doc

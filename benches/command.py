@@ -2,6 +2,7 @@
 # command.py                 shared parts of the command benches on afe
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -30,6 +31,23 @@ def run_ngspice(folder, name, text):
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", log, re.MULTILINE | re.IGNORECASE):
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")
     return log
+
+
+def printed(log, names):
+    """The finite values that a log prints as name = value."""
+    found  = dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
+    values = {}
+    for name in names:
+        if name not in found:
+            raise MeasureError(f"the run printed no {name}")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise MeasureError(f"unreadable {name} = {found[name]}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {found[name]}")
+        values[name] = value
+    return values
 
 
 # ------------------------------------------------------------------------------

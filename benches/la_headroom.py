@@ -2,11 +2,10 @@
 # la_headroom.py                      Vds - Vdsat of the LA tails by their nets
 # ==============================================================================
 
-import re
 import sys
 from pathlib import Path
 
-from benches.command import dark_front_end, environment, run_ngspice
+from benches.command import dark_front_end, environment, printed, run_ngspice
 from benches.netlist import flatten, one_net, parse, transistors
 from benches.waveform import MeasureError
 
@@ -84,17 +83,13 @@ op
 # Vds - Vdsat of the worst finger group of each tail, in mV.
 
 def headroom(log, found):
-    printed = dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
+    names = [f"{stage}_node" for stage in found]
+    names += [f"{stage}_vdss_{index}" for stage, (_, group) in found.items() for index in range(len(group))]
+    values  = printed(log, names)
     figures = {}
     for stage, (_, group) in found.items():
-        try:
-            node = float(printed[f"{stage}_node"])
-            vdss = [float(printed[f"{stage}_vdss_{index}"]) for index in range(len(group))]
-        except KeyError as missing:
-            raise MeasureError(f"ngspice printed no {missing.args[0]}") from None
-        except ValueError:
-            raise MeasureError(f"unreadable operating point of {stage}") from None
-        figures[f"{stage}_mv"] = (node - max(vdss)) * 1000
+        vdss = [values[f"{stage}_vdss_{index}"] for index in range(len(group))]
+        figures[f"{stage}_mv"] = (values[f"{stage}_node"] - max(vdss)) * 1000
         figures[f"{stage}_groups"] = len(group)
     return figures
 

@@ -2,14 +2,12 @@
 # model.py                 channel model against the transistors, one corner
 # ==============================================================================
 
-import json
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from benches.command import ROOT, environment
+from benches.command import ROOT, environment, printed
 from benches.model_blocks import block_parameters
 from benches.model_measure import error_count, read_prbs, read_sine, sine_amplitude
 from benches.waveform import MeasureError
@@ -53,7 +51,6 @@ def write_parameters(folder, parameters):
     (folder / "brurx_model_parameters.svh").write_text(
         "// brurx_model_parameters.svh, written by benches/model.py from the block runs\n"
         + parameter_lines(parameters))
-    (folder / "parameters.json").write_text(json.dumps(parameters, indent=2, sort_keys=True) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -82,19 +79,8 @@ def model_transimpedance(folder):
     (Path(folder) / "model_sine.txt").unlink(missing_ok=True)
     log = run_model(folder, "sine", MODE=0, FREQUENCY=SINE_FREQUENCY, AMPLITUDE=SINE_AMPLITUDE)
     times, values = read_sine(Path(folder) / "model_sine.txt")
-    poles = printed_poles(log)
-    return 20 * math.log10(sine_amplitude(times, values, SINE_FREQUENCY) / SINE_AMPLITUDE), sum(poles) / 2
-
-
-def printed_poles(log):
-    found = dict(re.findall(r"^(pole_[pn]) = (\S+)$", log, re.MULTILINE))
-    try:
-        poles = [float(found["pole_p"]), float(found["pole_n"])]
-    except (KeyError, ValueError):
-        raise MeasureError("the sine run printed no readable pole_p and pole_n") from None
-    if not all(math.isfinite(pole) and pole > 0 for pole in poles):
-        raise MeasureError(f"poles {poles} are not positive")
-    return poles
+    poles = printed(log, ["pole_p", "pole_n"])
+    return 20 * math.log10(sine_amplitude(times, values, SINE_FREQUENCY) / SINE_AMPLITUDE), sum(poles.values()) / 2
 
 
 def model_errors(folder, name, skip=20, **settings):

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from benches.command import ROOT, dark_front_end, environment, run_ngspice
+from benches.command import ROOT, dark_front_end, environment, printed, run_ngspice
 from benches.tia_stb import read_ac
 from benches.waveform import MeasureError
 
@@ -129,23 +129,6 @@ print zero_p zero_n
 # ------------------------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------------------------
-
-def printed(log, names):
-    """The finite values that the log prints as name = value."""
-    found  = dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
-    values = {}
-    for name in names:
-        if name not in found:
-            raise MeasureError(f"ngspice printed no {name}")
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise MeasureError(f"unreadable {name} = {found[name]}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is {found[name]}")
-        values[name] = value
-    return values
-
 
 def value_at(rows, frequency):
     """The complex vectors of a sweep at frequency, interpolated in log frequency."""

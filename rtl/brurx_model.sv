@@ -133,6 +133,7 @@ module brurx_model #(
     real tia_p     = 0.0;
     real tia_n     = 0.0;
     real tia       = 0.0;
+    real limited   = 0.0;
     real la        = 0.0;
 
     always #(STEP * NANOSECOND) begin
@@ -141,7 +142,8 @@ module brurx_model #(
         tia_p     = ZT_P * current_p + (tia_p - ZT_P * current_p) * DECAY_P;
         tia_n     = ZT_N * current_n + (tia_n - ZT_N * current_n) * DECAY_N;
         tia       = tia_p - tia_n;
-        la        = LA_LIMIT * $tanh(LA_GAIN * tia / LA_LIMIT) + (la - LA_LIMIT * $tanh(LA_GAIN * tia / LA_LIMIT)) * DECAY_LA;
+        limited   = LA_LIMIT * $tanh(LA_GAIN * tia / LA_LIMIT);
+        la        = limited + (la - limited) * DECAY_LA;
     end
 
     // --------------------------------------------------------------------------
