@@ -8,7 +8,7 @@ NETLISTS   := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG     := signoff/brurx.toml
 
 .PHONY: all netlists layout layout-png unit signoff test channel pending plots clean crossings mismatch \
-        model-corners long-prbs bathtub
+        model-corners long-prbs bathtub time-step
 
 all: netlists layout build/selftest/brurx_selftest.vvp
 
@@ -66,13 +66,25 @@ build/selftest/brurx_selftest.vvp: rtl/brurx_selftest.sv
 unit:
 	python3 -m tests.run
 
-# Every configuration is signed off whole, one after the other, and the
-# target fails if any of them fails.
+# Every configuration is signed off whole, all of them side by side, each on
+# every core, and the target fails if any of them fails. Each log is printed
+# once its run has ended, so the logs do not interleave.
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES   ?= $(shell nproc)
 
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run -j $(CORES) $$config >build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; \
+	    echo "== signoff run signoff/$${entry#*:}.toml"; cat build/logs/$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 test: all unit signoff
 
@@ -157,7 +169,7 @@ plots: all $(PLOT_READY)
 # temperature and passives, outside CI. The figures land in
 # build/crossings/runs/spec/values.csv.
 
-CROSSING_BENCHES := tia_ac tia_stb la_headroom startup injector slicer_timing channel_prbs
+CROSSING_BENCHES := tia_ac tia_full_overlap tia_stb la_headroom startup injector channel_prbs
 
 crossings: all
 	python3 -m benches.crossings
@@ -175,7 +187,7 @@ MODEL_JOBS ?= 4
 MODEL_RUNS := build/model_corners/spec/model
 
 model-corners: all
-	signoff sim $(CONFIG) model -j 4 --corner tt,ss_hot,ss_cold,ff_cold --out build/model_corners
+	signoff sim $(CONFIG) model -j $(MODEL_JOBS) --corner tt,ss_hot,ss_cold,ff_cold --out build/model_corners
 
 long-prbs: model-corners
 	MODEL_JOBS=$(MODEL_JOBS) python3 -m benches.model_long long-prbs $(MODEL_RUNS) doc/long_prbs.txt
@@ -183,3 +195,16 @@ long-prbs: model-corners
 bathtub: model-corners $(PLOT_READY)
 	MODEL_JOBS=$(MODEL_JOBS) python3 -m benches.model_long bathtub $(MODEL_RUNS) build/bathtub doc/bathtub.txt
 	$(PLOT_PYTHON) doc/plots.py bathtub build/bathtub doc
+
+# ------------------------------------------------------------------------------
+# Time step of the channel bench
+# ------------------------------------------------------------------------------
+# Outside CI. channel_prbs at tt with the time step of the sign-off and two
+# finer ones, recorded in doc/time_step.txt with each figure's largest move.
+
+time-step: all
+	signoff sim $(CONFIG) channel_prbs -j 3 --corner tt --at ipp=20u --at ibg=10u \
+	    --at time_step=2p,5p,10p --out build/time_step
+	python3 -m benches.time_step build/time_step doc/time_step.txt \
+	    "# channel_prbs at tt, 20 uA pp, 10 uA background, against its time step" \
+	    "# Written by benches/time_step.py (make time-step) on the extracted afe." ""

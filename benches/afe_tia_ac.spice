@@ -8,7 +8,11 @@
 .include ../build/netlist/bias.spice
 .include ../build/netlist/injector.spice
 .include ../build/netlist/slicer.spice
+.include ../spice/brurx_rx.spice
 .include photodiode.spice
+
+.param vdd = 1.2
+
 .include tia_ac.inc
 
 .end

@@ -14,16 +14,18 @@ module brurx_model_tb;
     parameter real OFFSET         = 0.0;
     parameter int  SEED           = 1;
 
+    // Light of both modes
+    parameter real IPP            = 20e-6;
+    parameter real IBG            = 10e-6;
+    parameter int  LIGHT_RECORDS  = 0;
+
     // Sine
     parameter real FREQUENCY      = 10e6;
-    parameter real AMPLITUDE      = 1e-6;
     parameter int  PERIODS        = 4;
     parameter int  POINTS         = 1000;
 
     // PRBS7
     parameter real BIT_RATE       = 800e6;
-    parameter real IPP            = 20e-6;
-    parameter real IBG            = 10e-6;
     parameter int  BITS           = 1016;
     parameter real PHASE          = 0.0;
 
@@ -56,32 +58,57 @@ module brurx_model_tb;
     // Light
     // --------------------------------------------------------------------------
 
-    logic [6:0] prbs    = 7'b1111111;
-    logic       bit_now = 1'b1;
-    real        light_p = 0.0;
-    real        light_n = 0.0;
-    real        decay   = $exp(-2.0 * PI * CARRIER_POLE * STEP);
+    // Each rail carries IBG + IPP/2 b, with b the level of rail p and 1 - b
+    // that of rail n, so IPP is the differential peak-to-peak current and a
+    // dark rail carries IBG alone. b is the bit in PRBS mode and swings from
+    // 0 to 1 in sine mode.
+
+    function automatic real rail(input real level);
+        return IBG + IPP / 2.0 * level;
+    endfunction
+
+    logic [6:0] prbs      = 7'b1111111;
+    logic       bit_now   = 1'b1;
+    integer     bit_count = 0;
+    real        level     = 0.0;
+    real        light_p   = 0.0;
+    real        light_n   = 0.0;
+    real        decay     = $exp(-2.0 * PI * CARRIER_POLE * STEP);
+    integer     light_file;
+
+    task automatic set_light(input real new_level);
+        level   = new_level;
+        light_p = rail(level);
+        light_n = rail(1.0 - level);
+    endtask
 
     // Bits change half a step off the step grid, so that no step races an
-    // edge of the light.
+    // edge of the light, and the light is set once a bit to keep long runs
+    // fast. The light record of a bit is taken just ahead of the next bit's
+    // edge, where the diode has settled.
     initial
         if (MODE == PRBS) begin
+            set_light(bit_now);
+            if (LIGHT_RECORDS > 0)
+                light_file = $fopen("model_light.txt", "w");
             #(STEP / 2.0 * NANOSECOND);
             forever begin
                 #(UNIT_INTERVAL * NANOSECOND);
-                prbs    = {prbs[5:0], prbs[6] ^ prbs[5]};
-                bit_now = prbs[6];
+                if (bit_count < LIGHT_RECORDS) begin
+                    $fdisplay(light_file, "%.6e %.6f %.9e %.9e", $realtime / NANOSECOND, level, inp, inn);
+                    if (bit_count == LIGHT_RECORDS - 1)
+                        $fclose(light_file);
+                end
+                bit_count = bit_count + 1;
+                prbs      = {prbs[5:0], prbs[6] ^ prbs[5]};
+                bit_now   = prbs[6];
+                set_light(bit_now);
             end
         end
 
     always #(STEP * NANOSECOND) begin
-        if (MODE == SINE) begin
-            light_p = IBG + AMPLITUDE / 2.0 * $sin(2.0 * PI * FREQUENCY * $realtime / NANOSECOND);
-            light_n = IBG - AMPLITUDE / 2.0 * $sin(2.0 * PI * FREQUENCY * $realtime / NANOSECOND);
-        end else begin
-            light_p = bit_now ? IBG + IPP / 2.0 : IBG - IPP / 2.0;
-            light_n = bit_now ? IBG - IPP / 2.0 : IBG + IPP / 2.0;
-        end
+        if (MODE == SINE)
+            set_light((1.0 + $sin(2.0 * PI * FREQUENCY * $realtime / NANOSECOND)) / 2.0);
         inp = light_p + (inp - light_p) * decay;
         inn = light_n + (inn - light_n) * decay;
     end
@@ -114,7 +141,9 @@ module brurx_model_tb;
     // --------------------------------------------------------------------------
     // sine: time and differential TIA output over PERIODS whole periods after
     // the settling time. prbs: for each clock edge, the bit on the light and
-    // dout just ahead of the edge, which the error count aligns.
+    // dout just ahead of the edge, which the error count aligns. The light
+    // record holds time, b, inp and inn for the first LIGHT_RECORDS points of
+    // the sine or bits of the PRBS.
 
     integer file;
 
@@ -123,11 +152,17 @@ module brurx_model_tb;
             $display("pole_p = %.6e", model.POLE_P);
             $display("pole_n = %.6e", model.POLE_N);
             file = $fopen("model_sine.txt", "w");
+            if (LIGHT_RECORDS > 0)
+                light_file = $fopen("model_light.txt", "w");
             #(SETTLE * NANOSECOND);
             for (int n = 0; n < PERIODS * POINTS; n++) begin
                 $fdisplay(file, "%.6e %.9e", $realtime / NANOSECOND, model.tia);
+                if (n < LIGHT_RECORDS)
+                    $fdisplay(light_file, "%.6e %.6f %.9e %.9e", $realtime / NANOSECOND, level, inp, inn);
                 #(1.0 / (FREQUENCY * POINTS) * NANOSECOND);
             end
+            if (LIGHT_RECORDS > 0)
+                $fclose(light_file);
         end else begin
             file = $fopen("model_prbs.txt", "w");
             for (int k = 0; k < BITS; k++) begin

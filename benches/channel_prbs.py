@@ -5,16 +5,9 @@
 import pathlib
 
 from benches import prbs7
+from benches.retiming import Margins, corner_from_environment, flop_margins
+from benches.slicer_timing import settling
 from benches.waveform import MeasureError, crossings, read_wrdata, value_at, run_post
-
-# ------------------------------------------------------------------------------
-# Retiming requirements
-# ------------------------------------------------------------------------------
-# sg13g2_dfrbpq_1 setup and hold at the sharpest data slew, worst entry of the
-# kit's slow, typical and fast Liberty (slow 1.08 V 125 C in both cases).
-
-FLOP_SETUP = 0.191e-9
-FLOP_HOLD  = 0.0855e-9
 
 LOW_FRACTION  = 0.3
 HIGH_FRACTION = 0.7
@@ -71,11 +64,6 @@ def compared_edges(time, clock, vdd, start, stop):
     return [edge for edge in crossings(time, clock, vdd / 2, +1) if start <= edge <= stop]
 
 
-def retiming_windows(time, data, clock, vdd, start, stop):
-    """Least time from a data change to the next clock edge, and from an edge to the next change."""
-    return windows(compared_edges(time, clock, vdd, start, stop), crossings(time, data, vdd / 2, 0))
-
-
 def sampling_windows(time, difference, clock, vdd, start, stop):
     """Least time from an LA zero crossing to the next slicer edge, and from an edge to the next crossing, in UI."""
     edges = compared_edges(time, clock, vdd, start, stop)
@@ -83,22 +71,28 @@ def sampling_windows(time, difference, clock, vdd, start, stop):
     return before / prbs7.UNIT_INTERVAL, after / prbs7.UNIT_INTERVAL
 
 
-def figures(folder, vdd):
+def figures(folder, vdd, corner=None):
     folder = pathlib.Path(folder)
-    time, waves = read_wrdata(folder / "channel_prbs.dat", ["dout", "q", "clock"])
+    time, waves = read_wrdata(folder / "channel_prbs.dat", ["dout", "q", "clock", "sample_clock"])
     la_time, la = read_wrdata(folder / "channel_prbs_la.dat", ["difference", "sample_clock"])
     expected = prbs7.stream()[prbs7.PREAMBLE:prbs7.PREAMBLE + prbs7.COMPARED]
     errors = count_errors(time, waves["dout"], waves["clock"], vdd, expected)
     start, stop = prbs7.bit_start(prbs7.PREAMBLE), prbs7.bit_start(prbs7.PREAMBLE + prbs7.COMPARED)
-    setup, hold = retiming_windows(time, waves["q"], waves["clock"], vdd, start, stop)
+    margins = flop_margins(time, waves["q"], waves["clock"], vdd, start, stop,
+                           corner if corner is not None else corner_from_environment())
+    settle = settling(time, waves["q"], waves["sample_clock"], vdd, start, stop)
     sample_setup, sample_hold = sampling_windows(la_time, la["difference"], la["sample_clock"], vdd, start, stop)
-    return {
-        "errors":           errors,
-        "setup_margin_ns":  (setup - FLOP_SETUP) * 1e9,
-        "hold_margin_ns":   (hold - FLOP_HOLD) * 1e9,
-        "sample_setup_ui":  sample_setup,
-        "sample_hold_ui":   sample_hold,
-    }
+    return Margins({
+        "errors":               errors,
+        "setup_margin_ns":      margins["setup_margin_ns"],
+        "hold_margin_ns":       margins["hold_margin_ns"],
+        "setup_requirement_ns": margins["setup_requirement_ns"],
+        "hold_requirement_ns":  margins["hold_requirement_ns"],
+        "q_slew_ps":            margins["setup_data_slew_ps"],
+        "settle_ps":            settle["settle_ps"],
+        "sample_setup_ui":      sample_setup,
+        "sample_hold_ui":       sample_hold,
+    }, margins.notes)
 
 
 if __name__ == "__main__":

@@ -19,6 +19,7 @@
 .param ipp   = 20u
 .param ibg   = 10u
 .param phase = 0.875n
+.param time_step = 10p
 
 * ------------------------------------------------------------------------------
 * Supply, reference and controls
@@ -55,14 +56,15 @@ cdout     dout 0 10f
 .csparam stop_time  = {pattern_stop}
 .csparam from_time  = {compare_start}
 .csparam supply     = {vdd}
+.csparam time_step  = {time_step}
 
 .control
 save v(dout) v(xrx.q) v(xrx.clk_buf) v(xrx.clk_sample) v(xrx.lap) v(xrx.lan) i(vsupply)
-tran 2p $&stop_time
+tran $&time_step $&stop_time
 meas tran supply_current avg i(vsupply) from=$&from_time to=$&stop_time
 let power = -supply_current*supply*1000
 echo "power_mw = $&power"
-wrdata channel_prbs.dat v(dout) v(xrx.q) v(xrx.clk_buf)
+wrdata channel_prbs.dat v(dout) v(xrx.q) v(xrx.clk_buf) v(xrx.clk_sample)
 wrdata channel_prbs_la.dat v(xrx.lap)-v(xrx.lan) v(xrx.clk_sample)
 .endc
 

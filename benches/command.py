@@ -54,11 +54,13 @@ def printed(log, names):
 # Dark front end with the loads of the channel
 # ------------------------------------------------------------------------------
 # The injector sits on the TIA inputs and the slicer, clock low, in reset on
-# the LA outputs. core is the afe instance line.
+# the LA outputs, with the channel's wire loads between the blocks. core is
+# the afe instance line.
 
 def dark_front_end(header, netlist, core):
     return f""".include {header}
 .include {netlist}
+.include {ROOT / 'spice' / 'brurx_rx.spice'}
 .include {ROOT / 'benches' / 'photodiode.spice'}
 vsupply   vdd 0        {{vdd}}
 iref      vdd iref     20u
@@ -71,4 +73,24 @@ xdioden   inn 0 dark                                      photodiode
 xbias     iref nbias vdd 0                                bias
 {core}
 xinjector inp inn tx_data test_en nbias vdd 0             injector
-xslicer   lap lan clk q qb vdd 0                          slicer"""
+xslicer   lap lan clk q qb vdd 0                          slicer
+xwiring   inp inn lap lan clk nbias iref 0                brurx_wiring"""
+
+
+# ------------------------------------------------------------------------------
+# Full-overlap bound
+# ------------------------------------------------------------------------------
+# Extracted devices carry pre_layout = 0, which shortens the overlap length on
+# the assumption that the extractor adds the gate-to-contact fringe. Magic's
+# capacitance extraction does not add it, so the bound sets it back to 1, the
+# kit's default that the schematics already simulate.
+
+def full_overlap(netlist_text):
+    """The netlist with every pre_layout = 0 set to 1, and the count of devices set."""
+    return re.subn(r"\bpre_layout\s*=\s*0\b", "pre_layout=1", netlist_text, flags=re.IGNORECASE)
+
+
+def measured(log, names):
+    """The finite values that a log prints as name = value, with meas's spacing too."""
+    found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)\s*$", log, re.MULTILINE))
+    return printed("\n".join(f"{name} = {value}" for name, value in found.items()), names)

@@ -9,7 +9,8 @@ from pathlib import Path
 
 from benches.command import ROOT, environment, printed
 from benches.model_blocks import block_parameters
-from benches.model_measure import error_count, read_prbs, read_sine, sine_amplitude
+from benches.model_measure import (check_light, error_count, light_figures, read_light, read_prbs, read_sine,
+                                   sine_amplitude)
 from benches.waveform import MeasureError
 
 MODEL = ROOT / "rtl" / "brurx_model.sv"
@@ -27,8 +28,13 @@ MODEL_PARAMETERS = [
     "noise_current", "injector_current",
 ]
 
-SINE_FREQUENCY = 10e6
-SINE_AMPLITUDE = 1e-6
+# Light as the bench gives it, ipp the differential peak-to-peak current
+SINE_FREQUENCY  = 10e6
+SINE_CURRENT    = 1e-6
+SINE_PERIODS    = 4
+SINE_POINTS     = 1000
+BACKGROUND      = 10e-6
+LIGHT_BITS      = 127
 
 
 # ------------------------------------------------------------------------------
@@ -68,27 +74,48 @@ def run_model(folder, name, **settings):
     for step in (command, ["vvp", "-n", program.name]):
         result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
-        (folder / f"{name}.log").open("a").write(log)
+        with open(folder / f"{name}.log", "a") as record:
+            record.write(log)
         if result.returncode != 0 or "error" in log.lower():
             raise MeasureError(f"{step[0]} failed on {name}, see {name}.log")
     return log
 
 
+def checked_light(folder, records, ipp, ibg):
+    """Fails unless the light record of the last run holds records points that follow ipp and ibg."""
+    levels, currents_p, currents_n = read_light(Path(folder) / "model_light.txt")
+    if len(levels) != records:
+        raise MeasureError(f"the light record holds {len(levels)} points, expected {records}")
+    check_light(light_figures(levels, currents_p, currents_n), ipp, ibg)
+
+
 def model_transimpedance(folder):
     """Differential Zt of the model in dBOhm from a small sine on the light, and the mean pole of its rails."""
-    (Path(folder) / "model_sine.txt").unlink(missing_ok=True)
-    log = run_model(folder, "sine", MODE=0, FREQUENCY=SINE_FREQUENCY, AMPLITUDE=SINE_AMPLITUDE)
+    records = SINE_PERIODS * SINE_POINTS
+    for name in ("model_sine.txt", "model_light.txt"):
+        (Path(folder) / name).unlink(missing_ok=True)
+    log = run_model(folder, "sine", MODE=0, FREQUENCY=SINE_FREQUENCY, IPP=SINE_CURRENT, IBG=BACKGROUND,
+                    PERIODS=SINE_PERIODS, POINTS=SINE_POINTS, LIGHT_RECORDS=records)
+    checked_light(folder, records, SINE_CURRENT, BACKGROUND)
     times, values = read_sine(Path(folder) / "model_sine.txt")
     poles = printed(log, ["pole_p", "pole_n"])
-    return 20 * math.log10(sine_amplitude(times, values, SINE_FREQUENCY) / SINE_AMPLITUDE), sum(poles.values()) / 2
+
+    # The differential current's amplitude is half its peak-to-peak value.
+    amplitude = sine_amplitude(times, values, SINE_FREQUENCY) / (SINE_CURRENT / 2)
+    return 20 * math.log10(amplitude), sum(poles.values()) / 2
 
 
-def model_errors(folder, name, skip=20, **settings):
-    """PRBS7 errors of the model: errors, latency and bits compared."""
-    (Path(folder) / "model_prbs.txt").unlink(missing_ok=True)
-    run_model(folder, name, MODE=1, **settings)
+def model_errors(folder, name, ipp, ibg, skip=20, **settings):
+    """PRBS7 errors of the model at ipp pp and ibg a rail: errors, latency and bits compared."""
+    bits = settings.setdefault("BITS", 1016)
+    if bits <= LIGHT_BITS + skip:
+        raise MeasureError(f"{name} asks for {bits} bits, too few to record the light and skip {skip}")
+    for record in ("model_prbs.txt", "model_light.txt"):
+        (Path(folder) / record).unlink(missing_ok=True)
+    run_model(folder, name, MODE=1, IPP=ipp, IBG=ibg, LIGHT_RECORDS=LIGHT_BITS, **settings)
+    checked_light(folder, LIGHT_BITS, ipp, ibg)
     sent, received = read_prbs(Path(folder) / "model_prbs.txt")
-    if len(sent) != settings.get("BITS", len(sent)):
+    if len(sent) != bits:
         raise MeasureError(f"{name} recorded {len(sent)} bits")
     return error_count(sent, received, skip)
 
@@ -108,7 +135,7 @@ def main():
         write_parameters(folder, parameters)
         zt_db, pole = model_transimpedance(folder)
         figures    = {"zt_db": zt_db, "zt_diff_db": zt_db - parameters["transistor_zt_db"], "pole_hz": pole}
-        errors, latency, bits = model_errors(folder, "prbs_1g25", BIT_RATE=1.25e9, IPP=20e-6, IBG=10e-6, BITS=1016)
+        errors, latency, bits = model_errors(folder, "prbs_1g25", 20e-6, BACKGROUND, BIT_RATE=1.25e9, BITS=1016)
         figures.update({"errors_1g25": errors, "latency_1g25": latency, "bits_1g25": bits})
     except (MeasureError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)

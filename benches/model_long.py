@@ -46,9 +46,8 @@ def one_run(job):
     folder.mkdir(parents=True)
     shutil.copy(parameters, folder / "brurx_model_parameters.svh")
     try:
-        errors, latency, compared = model_errors(folder, "prbs", skip=SKIP, BIT_RATE=BIT_RATE, IPP=current,
-                                                 IBG=BACKGROUND, BITS=bits, PHASE=phase, OFFSET=OFFSET,
-                                                 SEED=seed, STEP=STEP)
+        errors, latency, compared = model_errors(folder, "prbs", current, BACKGROUND, skip=SKIP, BIT_RATE=BIT_RATE,
+                                                 BITS=bits, PHASE=phase, OFFSET=OFFSET, SEED=seed, STEP=STEP)
         return corner, sweep, value, compared, errors, ""
     except (MeasureError, OSError) as error:
         return corner, sweep, value, 0, -1, str(error)
@@ -119,10 +118,13 @@ def worst_sensitivity(by_corner):
 def header(title, command):
     return (f"# {title}\n"
             f"# Written by benches/model_long.py ({command}) from the model bench's parameters of each\n"
-            f"# corner, on the extracted afe. brurx_model, PRBS7 at {BIT_RATE / 1e6:.0f} Mb/s,"
-            f" {BACKGROUND * 1e6:.0f} uA background a rail,\n"
-            f"# offset {OFFSET * 1e6:.1f} uA, noise from .noise of the corner drawn once a decision,"
-            f" fixed seeds, the first {SKIP} bits skipped.\n")
+            f"# corner, on the extracted afe. brurx_model, PRBS7 at {BIT_RATE / 1e6:.0f} Mb/s. Each rail carries"
+            f" {BACKGROUND * 1e6:.0f} uA + (ipp/2) b,\n"
+            f"# b the bit on rail p and its complement on rail n, so ipp is the differential peak-to-peak"
+            f" current.\n"
+            f"# Differential offset {OFFSET * 1e6:.1f} uA favouring ones, against ipp/2 of signal at the"
+            f" decision. Noise from .noise\n"
+            f"# of the corner drawn once a decision, fixed seeds, the first {SKIP} bits skipped.\n")
 
 
 def long_prbs(runs, target):

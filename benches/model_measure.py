@@ -60,6 +60,68 @@ def read_prbs(path):
     return sent, received
 
 
+def read_light(path):
+    """Level b of rail p and the photocurrents inp and inn of model_light.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    levels, currents_p, currents_n = [], [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 4:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected 4")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite")
+        if not -1e-6 <= values[1] <= 1 + 1e-6:
+            raise MeasureError(f"{path}:{number}: level {fields[1]} outside 0 to 1")
+        levels.append(values[1])
+        currents_p.append(values[2])
+        currents_n.append(values[3])
+    if len(levels) < 8:
+        raise MeasureError(f"{path}: {len(levels)} records")
+    return levels, currents_p, currents_n
+
+
+# ------------------------------------------------------------------------------
+# Light
+# ------------------------------------------------------------------------------
+# Each rail carries ibg + (ipp/2) b, b the level of rail p and 1 - b that of
+# rail n. The slope of inp - inn against b is then ipp, and its sign shows
+# which rail the light reaches. Each rail's least current is its dark level.
+
+def light_figures(levels, currents_p, currents_n):
+    """Differential swing and slope against b, and the dark level of each rail."""
+    count = len(levels)
+    if count < 2 or count != len(currents_p) or count != len(currents_n):
+        raise MeasureError("the light record is too short or its columns differ in length")
+    difference      = [p - n for p, n in zip(currents_p, currents_n)]
+    mean_level      = sum(levels) / count
+    mean_difference = sum(difference) / count
+    spread          = sum((level - mean_level) ** 2 for level in levels)
+    if spread <= 0:
+        raise MeasureError("the light record holds one level only")
+    slope = sum((level - mean_level) * (value - mean_difference)
+                for level, value in zip(levels, difference)) / spread
+    return {"swing":  max(difference) - min(difference),
+            "slope":  slope,
+            "dark_p": min(currents_p),
+            "dark_n": min(currents_n)}
+
+
+def check_light(figures, ipp, ibg, tolerance=0.01):
+    """Fails unless the record follows the stimulus for ipp and ibg within tolerance of ipp."""
+    if not ipp > 0:
+        raise MeasureError(f"ipp of {ipp:g} A is not positive")
+    expected = {"swing": ipp, "slope": ipp, "dark_p": ibg, "dark_n": ibg}
+    for name, value in expected.items():
+        if abs(figures[name] - value) > tolerance * ipp:
+            raise MeasureError(f"light {name} reads {figures[name] * 1e6:.4f} uA against {value * 1e6:.4f} uA")
+
+
 # ------------------------------------------------------------------------------
 # Amplitude of a sine
 # ------------------------------------------------------------------------------

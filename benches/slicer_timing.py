@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from benches import prbs7
-from benches.waveform import MeasureError, crossings, read_wrdata, value_at, run_post
+from benches.waveform import MeasureError, crossings, read_wrdata, value_at
 
 # ------------------------------------------------------------------------------
 # Levels
@@ -39,14 +39,14 @@ def cycle_timing(time, q, edge, next_edge, vdd):
     return leaving[0] - edge, arriving[-1] - edge
 
 
-def figures(path, vdd, start, stop):
-    time, waves = read_wrdata(path, ["q", "clock"])
-    edges = [edge for edge in crossings(time, waves["clock"], vdd / 2, +1) if start <= edge <= stop]
+def settling(time, q, clock, vdd, start, stop):
+    """Latest settling and earliest departure of q after the rising clock edges in start .. stop."""
+    edges = [edge for edge in crossings(time, clock, vdd / 2, +1) if start <= edge <= stop]
     if len(edges) < 2:
         raise MeasureError("fewer than two clock edges in the compared bits")
     still, settle = [], []
     for edge, next_edge in zip(edges, edges[1:]):
-        timing = cycle_timing(time, waves["q"], edge, next_edge, vdd)
+        timing = cycle_timing(time, q, edge, next_edge, vdd)
         if timing is not None:
             still.append(timing[0])
             settle.append(timing[1])
@@ -58,5 +58,6 @@ def figures(path, vdd, start, stop):
     }
 
 
-if __name__ == "__main__":
-    run_post("slicer_timing", lambda folder, vdd: figures(folder / "slicer_timing.dat", vdd, *COMPARED))
+def figures(path, vdd, start, stop):
+    time, waves = read_wrdata(path, ["q", "clock"])
+    return settling(time, waves["q"], waves["clock"], vdd, start, stop)

@@ -4,8 +4,6 @@
 * The channel and the drawn core share this bench body. The decks that include
 * it supply the cells.
 
-.param vdd = 1.2
-
 * ------------------------------------------------------------------------------
 * Supply, reference and controls
 * ------------------------------------------------------------------------------
@@ -29,12 +27,14 @@ xdioden   inn 0 lightn photodiode
 * Front end with the loads of the channel
 * ------------------------------------------------------------------------------
 * The injector stays on the TIA inputs and the slicer on the LA outputs, with
-* the clock held low so the slicer sits in reset.
+* the clock held low so the slicer sits in reset. The wire loads between the
+* blocks are those of the channel.
 
 xbias     iref nbias vdd 0                                bias
 xafe      inp inn tiap tian lap lan nbias vdd 0           afe
 xinjector inp inn tx_data test_en nbias vdd 0             injector
 xslicer   lap lan clk q qb vdd 0                          slicer
+xwiring   inp inn lap lan clk nbias iref 0                brurx_wiring
 
 .control
 option sparse

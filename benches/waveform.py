@@ -76,7 +76,10 @@ def run_post(name, figures, supply=True):
             if not vdd:
                 raise MeasureError("SIGNOFF_VDD must be set")
             arguments.append(float(vdd))
-        for figure, value in figures(*arguments).items():
+        result = figures(*arguments)
+        for figure, value in result.items():
             print(f"{figure} = {value:.6g}")
+        for note in getattr(result, "notes", []):
+            print(f"note: {note}")
     except MeasureError as error:
         sys.exit(f"{name}: {error}")

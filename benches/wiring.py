@@ -1,18 +1,31 @@
 # ==============================================================================
-# wiring.py                     wiring capacitance of the TIA nodes of afe
+# wiring.py               wiring capacitance and edge fingers of afe
 # ==============================================================================
-# Reads the capacitors of the netlist that the channel simulates. On the
-# schematic afe holds none, so every figure is zero there.
+# Reads the capacitors of the netlist that the channel simulates, which on the
+# schematic holds none. The edge fingers need the strip areas of an extracted
+# netlist, one device a finger, so the bench fails on the schematic.
 
 import os
 import sys
 from pathlib import Path
 
-from benches.netlist import flatten, parse, value
+from benches.netlist import flatten, parse, transistors, value
 from benches.waveform import MeasureError
 
 NODES     = ["inp", "inn", "tiap", "tian"]
-COUPLINGS = [("inp", "nbias"), ("inn", "nbias"), ("inp", "outp"), ("inp", "outn"), ("inn", "outp"), ("inn", "outn")]
+COUPLINGS = [("inp", "nbias"), ("inn", "nbias"), ("inp", "outp"), ("inp", "outn"), ("inn", "outp"), ("inn", "outn"),
+             ("inp", "inn"), ("tiap", "tian")]
+
+# Matched devices by model and the gates of rails p and n
+MATCHED = [("tia_nmos", "sg13_lv_nmos", "inp",  "inn"),
+           ("tia_pmos", "sg13_lv_pmos", "inp",  "inn"),
+           ("pair1",    "sg13_lv_nmos", "tiap", "tian")]
+
+# A finger's drain or source strip reads perimeter = w + 2 area / w when its
+# neighbour finger shares the strip, and 2 w + 2 area / w at a diffusion end.
+SHARED    = 1.0
+END       = 2.0
+TOLERANCE = 0.05
 
 
 def node_capacitance(devices, nodes=NODES):
@@ -44,6 +57,68 @@ def coupling(devices, pairs=COUPLINGS):
     return totals
 
 
+# ------------------------------------------------------------------------------
+# Edge fingers
+# ------------------------------------------------------------------------------
+
+def number(device, key):
+    if key not in device.params:
+        raise MeasureError(f"{device.path} has no {key}")
+    return value(device.params[key])
+
+
+def strip_at_end(device, area_key, perimeter_key):
+    """True for a strip at a diffusion end, False for one shared with a neighbour."""
+    width     = number(device, "w") * 1e6
+    area      = number(device, area_key) * 1e12
+    perimeter = number(device, perimeter_key) * 1e6
+    if width <= 0 or area <= 0 or perimeter <= 0:
+        raise MeasureError(f"{device.path}: {area_key} and {perimeter_key} must be positive to classify the strip")
+    edges = (perimeter - 2 * area / width) / width
+    if abs(edges - SHARED) < TOLERANCE:
+        return False
+    if abs(edges - END) < TOLERANCE:
+        return True
+    raise MeasureError(f"{device.path}: {area_key}={device.params[area_key]} {perimeter_key}="
+                       f"{device.params[perimeter_key]} is neither a shared nor an end strip")
+
+
+def edge_fingers(devices, matched=MATCHED):
+    """Fingers of each rail at a diffusion end, and the shorted dummies, by matched device."""
+    found = {}
+    for name, model, gate_p, gate_n in matched:
+        fets = transistors(devices, model)
+        rails = {"p": [fet for fet in fets if fet.nodes[1] == gate_p],
+                 "n": [fet for fet in fets if fet.nodes[1] == gate_n]}
+        sizes = set()
+        for rail, fingers in rails.items():
+            if not fingers:
+                raise MeasureError(f"{name}: no {model} with its gate on {gate_p if rail == 'p' else gate_n}")
+            for fet in fingers:
+                if "ng" in fet.params and value(fet.params["ng"]) != 1:
+                    raise MeasureError(f"{fet.path}: ng={fet.params['ng']}, strips need one device a finger")
+                sizes.add((fet.params.get("w"), fet.params.get("l")))
+        if len(sizes) != 1:
+            raise MeasureError(f"{name}: fingers of unequal size {sorted(sizes)}")
+        shared_area, end_area = [], []
+        for rail, fingers in rails.items():
+            count = 0
+            for fet in fingers:
+                ends = [strip_at_end(fet, "ad", "pd"), strip_at_end(fet, "as", "ps")]
+                for at_end, key in zip(ends, ("ad", "as")):
+                    (end_area if at_end else shared_area).append(number(fet, key))
+                count += any(ends)
+            found[f"{name}_edge_{rail}"] = count
+        if end_area and shared_area and min(end_area) <= max(shared_area):
+            raise MeasureError(f"{name}: an end strip is no larger than a shared one")
+        size = sizes.pop()
+        found[f"{name}_dummies"] = sum(
+            1 for fet in fets
+            if fet.nodes[0] == fet.nodes[2] and (fet.params.get("w"), fet.params.get("l")) == size
+            and fet.nodes[1] not in (gate_p, gate_n))
+    return found
+
+
 def main():
     try:
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -54,6 +129,7 @@ def main():
         devices = flatten(parse(Path(netlist).read_text()), "afe")
         totals  = node_capacitance(devices)
         between = coupling(devices)
+        edges   = edge_fingers(devices)
     except (MeasureError, OSError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
@@ -61,6 +137,8 @@ def main():
         print(f"{node}_ff = {femtofarads:.4g}")
     for (first, second), femtofarads in between.items():
         print(f"{first}_{second}_ff = {femtofarads:.4g}")
+    for name, count in edges.items():
+        print(f"{name} = {count}")
     return 0
 
 

@@ -270,3 +270,149 @@ failing case, its severity, the fix and the test or run that covers it.
        and for the bridge delay, whose defaults keep the signed-off run.
      - make selftest-dc and make selftest-bridge exist, with their results in
        the design failures, Section 4.2.
+
+4 Findings on the drawn core as landed
+======================================
+
+The landed channel, with afe drawn and extracted, was read again against its
+sign-off run. The table below gives each finding with its failing case, its
+severity, the fix and the test or run that covers it, and says whether that
+test exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - The extracted devices carry pre_layout = 0, which shortens the overlap
+       length by about 30 % on the assumption that the extractor adds the
+       gate-to-contact fringe, and Magic's capacitance extraction does not.
+       With pre_layout = 1 the extracted afe read 492.5 MHz at ss_cold, so
+       the 500 MHz row was not shown. The inputs carried 18 fF of wiring
+       against a 3 fF estimate, with 3.85 fF from inp to inn.
+     - serious
+     - A project row on the full-overlap bound, at least 500 MHz at every
+       corner, on all four blocks with the channel's wire loads between
+       them. Rf is 13.6 um long in place of 15.1 um, and the core is redrawn
+       with shorter input and output runs and the gate tracks of the two
+       rails apart.
+     - FINDING19_TEST
+   * - 20
+     - Each finger group of the common-centroid rows was a device of its own,
+       so the fingers of the two rails sat at diffusion edges in unequal
+       numbers (TIA NMOS 4 of 4 against 2 of 4). The kit's models take no
+       diffusion-length parameters, so no simulation shows the offset that
+       the unequal stress gives.
+     - serious
+     - Each common-centroid row lies on one continuous diffusion with shared
+       source strips and a dummy finger at each end of the same diffusion.
+     - FINDING20_TEST
+   * - 21
+     - The model bench swung each rail by IPP/2 in antiphase, so the
+       difference swung by 2 IPP peak to peak against ipp in the transistor
+       benches. The sensitivity of the bathtub, the long runs and model_1g25
+       were at twice their stated current.
+     - serious
+     - One definition of the stimulus, I = ibg + (ipp/2) b on rail p and its
+       complement on rail n, in the model bench as in every deck.
+     - FINDING21_TEST
+   * - 22
+     - slicer_still measured the SR latch output from the slicer's clock,
+       but the dout flop samples on the buffered clock, 164 to 389 ps
+       earlier, so the row guarded nothing, and the flop's setup and hold
+       margins had no row.
+     - moderate
+     - slicer_still is dropped. The dout flop's setup and hold margins are
+       measured from the buffered clock at 8 uA pp, against the kit's
+       setup and hold at the slews that q and the clock have.
+     - Project rows dout_setup (0.2 ns) and dout_hold (50 ps) on
+       channel_prbs at every corner exist.
+   * - 23
+     - The wiring bench did not run in CI, since no row used it, while the
+       README cited its figures as from the same run.
+     - moderate
+     - Project rows on the extracted capacitance of the TIA nodes, with the
+       layout's budgets as limits.
+     - FINDING23_TEST
+   * - 24
+     - channel_prbs took 15 to 17 minutes a run on the extracted afe with a
+       2 ps step, and CI took 39 minutes on 8 cores.
+     - moderate
+     - channel_prbs runs with a 10 ps step, fitted to the 50 ps edges of
+       the clock and the light. slicer_timing is gone, since channel_prbs
+       at 8 uA pp gives its figures. The configurations run side by side.
+     - FINDING24_TEST
+
+5 Findings on the plan for the rest of the channel
+==================================================
+
+The plan for drawing slicer, injector and bias and for the repairs above was
+read against copies of the CI's decks, run one at a time. The table below
+gives each finding in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - A full-overlap target of 550 MHz at ss_cold cannot come from layout
+       alone. With the TIA wiring at its budget the bound read 515.4 MHz and
+       with no TIA wiring 534.7 MHz, since each sink string presents 18.2 fF
+       on its input.
+     - serious
+     - The input budget carries the sink's 18 fF, and the target on the
+       full-overlap bound is 530 MHz at ss_cold and 700 MHz at ss_hot,
+       reached by sizing with its costs charged. Rf is 0.9 of its former
+       length, which costs about 16 mV of stage-1 tail headroom at ss_cold
+       and 0.9 dB of transimpedance.
+     - Row tia_bw_full_overlap at every corner exists.
+   * - 26
+     - CI time. The configurations ran one after another, and the new locked
+       rows add selftest and startup at every corner and one channel run.
+     - serious
+     - The budget is in core-minutes for the whole of CI, the per-block
+       decks carry the other blocks as schematics, and the configurations
+       run side by side.
+     - .ci/run prints the core-minutes of the whole test and of each bench.
+       It exists.
+   * - 27
+     - The slicer's timing on the extracted slicer with pre_layout = 0 is
+       about 80 ps faster than with the full overlap, and with doubled wire
+       loads it fails 450 ps on the full overlap while the dout flop's setup
+       margin at ss_hot falls to its 0.2 ns budget.
+     - serious
+     - Project rows for the SR latch settling and the dout flop's setup
+       margin on the full-overlap bound of the slicer, on a short slicer
+       bench, with the SR latch and its buffers sized for margin there.
+       slicer_still gives way to the flop's hold row.
+     - FINDING27_TEST
+   * - 28
+     - afe.toml's deck loads afe with the schematics of the other blocks,
+       which lose their wire loads once drawn, and brurx_rx carried no
+       wiring between blocks, so a full-overlap row there is not
+       conservative.
+     - moderate
+     - tia_bw_full_overlap runs in brurx.toml with all four blocks as cells,
+       and brurx_rx carries estimated loads on the nets between the blocks
+       (the TIA inputs, the LA outputs, clk_sample, nbias and iref).
+     - Row tia_bw_full_overlap exists. The loads of nbias and iref moved
+       from the bias schematic to brurx_rx.
+   * - 29
+     - An injector sink built from one of the bias diode's 2 um units
+       mirrors 10 uA, 18.7 to 21.7 uA pp, outside the 14.4 to 17.6 uA window
+       at every corner.
+     - moderate
+     - The ratio is the requirement, not a shared unit. The sink of
+       1.58 um keeps the injected current inside the window.
+     - Row injector_16u (stretch) exists. The injector is not drawn yet, so
+       its drawn ratio is not tested yet.

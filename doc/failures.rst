@@ -13,40 +13,39 @@ brurx Design Failures
 ---------------------------------
 
 The first tia_ac run on the schematic read 3.24 uA rms of input noise at
-typical. The 1 Ohm
-resistor that shapes the carrier response of the photodiode model made
-thermal noise, which the responsivity turned into about 3 uA of false
-photocurrent noise. The resistor is now marked silent, since it is a filter
-element and no part of the diode. Dark current, shunt and series resistance
-keep their noise. A hand run of a copy of the tia_ac deck with the feedback
-resistor made silent gave 0.138 uA against 0.171 uA with it, so the rppd
-makes noise.
+typical. The 1 Ohm resistor that shapes the carrier response of the
+photodiode model made thermal noise, which the responsivity turned into
+about 3 uA of false photocurrent noise. The resistor is now marked silent,
+since it is a filter element and no part of the diode. Dark current, shunt
+and series resistance keep their noise. A hand run of a copy of the tia_ac
+deck with the feedback resistor made silent gave 0.138 uA against 0.171 uA
+with it, so the rppd makes noise.
 
 1.2 LA tails in triode
 ----------------------
 
 With input pairs of L = 0.13 um and mirror copies of 5 um and 10 um fingers,
 the la_headroom run on the schematic gave -40 mV of Vds - Vdsat on the
-stage-1 tail at ss_cold. The PSP saturation voltage of the tails read in that
-run is 0.15 V cold and 0.24 V hot. The pairs were
-lengthened to 0.35 um and 0.25 um, which lowers their threshold, and the
-stage-1 load drop was set to 0.26 V.
+stage-1 tail at ss_cold. The PSP saturation voltage of the tails read in
+that run is 0.15 V cold and 0.24 V hot. The pairs were lengthened to 0.35 um
+and 0.25 um, which lowers their threshold, and the stage-1 load drop was set
+to 0.26 V.
 
 1.3 Mirror copies off ratio
 ---------------------------
 
 In operating-point hand runs of the schematic, copies of nbias built from
-5 um and 10 um fingers drew 23 % to 29 % more current than their ratio to the
-2 um fingers of the bias diode. Every copy now
-uses 2 um fingers (ng = W / 2 um).
+5 um and 10 um fingers drew 23 % to 29 % more current than their ratio to
+the 2 um fingers of the bias diode. Every copy now uses 2 um fingers, so
+ng = W / 2 um.
 
 1.4 Start-up measure and clock ripple
 -------------------------------------
 
 A plain band measure on tiap in the startup run gave 149 ns of settling at
-ff_cold on the schematic. The slicer's
-kick puts about 8 mV pp of ripple on the TIA outputs in every clock period.
-The start-up measure now takes the mean of each clock period.
+ff_cold on the schematic. The slicer's kick puts about 8 mV pp of ripple on
+the TIA outputs in every clock period. The start-up measure now takes the
+mean of each clock period.
 
 1.5 Noise analysis without data
 -------------------------------
@@ -139,18 +138,18 @@ more capacitance across Rf.
 -------------------------------------
 
 In hand transient runs of the slicer schematic with the NAND SR latch
-straight on the latch nodes, a 10 mV input kept giving the previous answer. The NAND input capacitance depends on the latch state,
-because the source of its series NMOS is either grounded or floating, so the
-two latch nodes carried unequal loads into each decision. Two inverters now
-sit on each latch node, so both nodes see the same load in reset.
+straight on the latch nodes, a 10 mV input kept giving the previous answer.
+The NAND input capacitance depends on the latch state, because the source of
+its series NMOS is either grounded or floating, so the two latch nodes
+carried unequal loads into each decision. Two inverters now sit on each
+latch node, so both nodes see the same load in reset.
 
 2.2 Latch nodes not reset in time
 ---------------------------------
 
 In the same hand runs at ss_hot, reset switches of 0.5 um left the two latch
 nodes 0.1 V to 0.15 V apart at the next edge, and 10 mV decisions went
-wrong. The reset switches
-are now 1.5 um wide.
+wrong. The reset switches are now 1.5 um wide.
 
 2.3 Slicer offset
 -----------------
@@ -165,9 +164,9 @@ slicer and 12 seeds, outside signoff.
 -----------------------------------
 
 With 1 um switches the injector run on the schematic gave 14.74 uA pp at
-ss_cold, because its sink
-drain sat 0.1 V below the TIA input. The switches are now 2 um wide and the
-sink 1.58 um, which places the corners between 14.80 and 17.14 uA.
+ss_cold, because its sink drain sat 0.1 V below the TIA input. The switches
+are now 2 um wide and the sink 1.58 um, which places the corners between
+14.80 and 17.14 uA.
 
 2.5 Slicer settling at ss_hot
 -----------------------------
@@ -187,6 +186,50 @@ the 100 ps row. A pull-down into the stack beside the holding NMOS gave
 451.8 ps. The same with 0.5 um holding pull-ups and 2 um set pull-ups gave
 426.4 ps and 107.2 ps, and is kept. The slicer_timing runs on the extracted
 afe then gave 422.06 ps at ss_hot and 106.06 ps still at ff_cold.
+
+2.6 Slicer settling on the full-overlap bound
+---------------------------------------------
+
+The kit's models shorten the overlap length of a device that carries
+pre_layout = 0, which extraction writes, so a drawn slicer would read about
+80 ps faster than its schematic. The SR latch and its buffers are therefore
+sized on the short slicer bench, slicer_full_overlap, with the schematic's
+full overlap and with the slicer's internal wire loads doubled, as a drawn
+slicer may have. As landed, that case settled 487.3 ps after the edge at
+ss_hot, with 0.212 ns of dout setup margin. The first buffer rose in about
+100 ps through its 0.6 um PMOS, and q fell about 65 ps after it through two
+NMOS in series against the holding pull-up. The attempts below are hand runs
+of copies of the bench deck, doubled loads, at ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ss_hot settled, setup margin
+     - ff_cold settled, hold margin
+   * - as landed
+     - 487.3 ps, 0.212 ns
+     - 187.8 ps, 0.356 ns
+   * - first-buffer PMOS 0.6 um to 1.2 um
+     - 445.1 ps, 0.256 ns
+     - 170.5 ps, 0.339 ns
+   * - and second-buffer NMOS 0.5 um to 1 um
+     - 438.4 ps, 0.264 ns
+     - 167.9 ps, 0.337 ns
+   * - and the SR latch NMOS 1 um to 2 um
+     - 434.0 ps, 0.256 ns
+     - 165.7 ps, 0.328 ns
+   * - second buffer, and holding pull-ups 0.5 um to 0.3 um
+     - 430.0 ps, 0.272 ns
+     - 164.0 ps, 0.334 ns
+   * - and the reset pull-downs 1 um to 2 um, kept
+     - 413.8 ps, 0.276 ns
+     - 157.2 ps, 0.328 ns
+
+Wider SR latch NMOS loaded set_n and slowed the rise of q. With the kept
+sizes and the schematic's own wire loads the bench reads SLICER_FULL_RESULT.
+The input pair, the latch and the reset switches are unchanged, so the load
+on the LA and the slicer's offset stay as they were.
 
 3 Self-test logic
 =================
@@ -248,8 +291,8 @@ fails safe with 255.
 The flow's timing repair stops at zero slack on estimated wires, so routed
 slack landed within 0.05 ns of zero either way on the same logic.
 SETUP_SLACK_MARGIN of 0.1 ns makes it repair further, and the flow bench of
-the sign-off now gives a routed worst setup slack of +0.040 ns, on the paths from error_step, which drives
-about 13 loads.
+the sign-off now gives a routed worst setup slack of +0.040 ns, on the paths
+from error_step, which drives about 13 loads.
 
 4 Test loop
 ===========
@@ -439,3 +482,20 @@ first stage, which falls above the LA's own band. The single pole that the
 architecture gives is kept, since it errs on the slow side. The model's eye
 is then narrower than the channel's, and its long runs and bathtub are
 pessimistic. No limit bears on the pole.
+
+6.4 Model bench at twice its current
+------------------------------------
+
+The model bench swung each rail by IPP/2 around IBG in antiphase, so its
+differential current was 2 IPP peak to peak, while every transistor bench
+puts ibg + (ipp/2) b on rail p and its complement on rail n. The sensitivity
+of 4 to 5 uA pp in the bathtub, the long runs at 8 and 20 uA pp and
+model_1g25 were all at twice their stated current. The bench now defines
+each rail once as IBG + (IPP/2) b, checks the light it drove in every run,
+and a unit test runs it in Icarus and fails at twice, half or swapped
+currents. With the stated offset of 3.0 uA, the runs of make long-prbs and
+make bathtub on the repaired bench show errors at 8 uA pp, recorded in
+Section 8.4 of the datasheet. The offset takes 3 uA of the 4 uA of signal
+that 8 uA pp gives at the decision, and every error is the first zero after
+one or more ones, which the model's slow TIA pole has not let settle.
+

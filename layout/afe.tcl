@@ -5,22 +5,26 @@
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
-# Widths are of one finger, as the kit's generators take them.
+# Widths are of one finger, as the kit's generators take them. A cover is the
+# percentage of each strip of a common-centroid row that its contacts take.
 
 set tia_nmos_w      3.0
 set tia_nmos_l      0.13
 set tia_nmos_nf     4
+set tia_nmos_cover  50
 set tia_pmos_w      4.5
 set tia_pmos_l      0.13
 set tia_pmos_nf     8
+set tia_pmos_cover  30
 set sink_w          2.0
 set sink_l          1.0
 set sink_nf         10
 set rf_w            1.0
-set rf_l            15.1
+set rf_l            13.6
 set pair1_w         6.25
 set pair1_l         0.35
 set pair1_nf        8
+set pair1_cover     30
 set tail1_w         2.0
 set tail1_l         1.0
 set tail1_nf        60
@@ -45,10 +49,15 @@ set device_gap      0.6
 set strap_height    0.8
 set resistor_pitch  2.5
 set finger_space    0.38
+set sink_gap        1.1
 
-# Common-centroid groups, the split tail and the sink strings need even counts.
-foreach count {tia_nmos_nf tia_pmos_nf sink_nf pair1_nf tail1_nf} {
+# The split tail and the sink strings need even counts, and the
+# common-centroid rows a multiple of four, in pairs A B B A.
+foreach count {sink_nf tail1_nf} {
     if {[set $count] % 2} { error "$count must be even for the layout" }
+}
+foreach count {tia_nmos_nf tia_pmos_nf pair1_nf} {
+    if {[set $count] % 4} { error "$count must be a multiple of four for the layout" }
 }
 
 # ------------------------------------------------------------------------------
@@ -80,16 +89,32 @@ proc via3 {x y} {
     rect via3   [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
 }
 
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect metal5 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect via4   [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
+}
+
+# Metal1 to Metal4 at one point
+proc via14 {x y} {
+    via1 $x $y
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via2 $x $y
+    via3 $x $y
+}
+
 proc hwire {layer y x1 x2} {
     set half [expr {$::track_width / 2.0}]
     rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
+# A short line keeps the minimum area of its layer.
 proc vwire {layer x y1 y2} {
     set half [expr {$::track_width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+    set grow [expr {max($half, 0.25 - abs($y2 - $y1) / 2.0)}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $grow}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $grow}]
 }
 
 proc name_net {net layer x y} {
@@ -153,7 +178,8 @@ proc strip_x {x l nf i} {
 # sources get a track of their own. A dummy is shorted to the strap by one
 # piece of Metal1 over its strips and gate.
 
-proc mos_row {row type w l x y strap strap_y groups source drains gates {outer {}}} {
+proc mos_row {row type w l x y strap strap_y groups source drains gates {outer {}} \
+        {gate_gap 0.55} {outer_gap 0.45}} {
     set pitch [expr {$l + $::finger_space}]
     set width 0.0
     foreach group $groups {
@@ -164,13 +190,12 @@ proc mos_row {row type w l x y strap strap_y groups source drains gates {outer {
     set on_rail [expr {$source in {vss vdd}}]
     if {$on_rail} {
         set over $drains
-        set spacing [expr {min(1.0, ($w - 0.6) / max(1, [llength $over] - 1))}]
         set near $strap
     } else {
         set over [concat [list $source] $drains]
-        set spacing $::track_pitch
         set near 0
     }
+    set spacing [expr {min(2.0, ($w - 0.6) / max(1, [llength $over] - 1))}]
     set count [llength $over]
     foreach net $over {
         set j [lsearch $over $net]
@@ -178,11 +203,11 @@ proc mos_row {row type w l x y strap strap_y groups source drains gates {outer {
     }
     foreach net $gates {
         set j [lsearch $gates $net]
-        set track_y($net) [expr {$y - $strap * ($w / 2.0 + 0.55 + $j * $::track_pitch)}]
+        set track_y($net) [expr {$y - $strap * ($w / 2.0 + $gate_gap + $j * $::track_pitch)}]
     }
     foreach net $outer {
         set j [lsearch $outer $net]
-        set track_y($net) [expr {$y + $strap * ($w / 2.0 + 0.45 + $j * $::track_pitch)}]
+        set track_y($net) [expr {$y + $strap * ($w / 2.0 + $outer_gap + $j * $::track_pitch)}]
     }
     set bar_far [expr {$y - $strap * ($w / 2.0 + 0.29)}]
 
@@ -236,11 +261,127 @@ proc mos_row {row type w l x y strap strap_y groups source drains gates {outer {
     set ::track($row,width) [expr {$width - $::device_gap}]
 }
 
-# A net's track in a row is stretched to x and joined to Metal3 there.
+# ------------------------------------------------------------------------------
+# Common-centroid rows
+# ------------------------------------------------------------------------------
+# One generated device of 2 n + 2 fingers on one continuous diffusion. The
+# outer fingers are dummies, and the n pairs between them are listed in
+# "order" by rail (0 or 1). The two fingers of a pair share a drain strip, and
+# every pair starts and ends on a shared source strip, so no active finger
+# sits at a diffusion end. The generator draws no gate contacts: the poly of
+# the two fingers of a pair is joined into one head over the drain strip, on
+# the side that "sides" gives for the rail, since single heads at L = 0.13 um
+# leave their pads 0.08 um apart. Heads run to the gate tracks in Metal1, and
+# a gate track on Metal2 takes a via there. "over" lists the Metal2 tracks over
+# the diffusion as net and offset. A dummy shorts its gate and both strips to
+# the source, on the side "strap", and rail sources run there to strap_y.
+# The contacts cover "cover" percent of each strip, which shortens the Metal1
+# that runs beside the gates and the strips of the other net.
+
+proc poly_head {x1 x2 edge side} {
+    rect poly $x1 [expr {$edge + $side * 0.07}] $x2 [expr {$edge + $side * 0.37}]
+    set x  [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {$edge + $side * 0.22}]
+    rect pc [expr {$x - 0.08}] [expr {$cy - 0.08}] [expr {$x + 0.08}] [expr {$cy + 0.08}]
+    return $cy
+}
+
+proc cc_row {row type w l cover x y order source drains gates sides over gate_tracks strap strap_y} {
+    set pitch [expr {$l + $::finger_space}]
+    set nf    [expr {2 * [llength $order] + 2}]
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type $row w $w l $l nf $nf guard 0 \
+        conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 \
+        diffcov $cover
+    select cell $row
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
+    select clear
+
+    foreach {net dy} $over {
+        set track_y($net) [expr {$y + $dy}]
+        set layer($net) metal2
+    }
+    foreach {net ty track_layer} $gate_tracks {
+        set track_y($net) $ty
+        set layer($net) $track_layer
+    }
+    set on_rail [expr {$source in {vss vdd}}]
+    set head    [expr {max($l, 0.3) / 2.0}]
+
+    # Dummies
+    foreach j [list 0 [expr {$nf - 1}]] {
+        set fx   [expr {$x + ($j + 0.5 - $nf / 2.0) * $pitch}]
+        set edge [expr {$y + $strap * $w / 2.0}]
+        set cy   [poly_head [expr {$fx - $head}] [expr {$fx + $head}] $edge $strap]
+        set far  [expr {$on_rail ? $strap_y : $cy + $strap * 0.13}]
+        rect metal1 [expr {$fx - $pitch / 2.0 - 0.13}] $y [expr {$fx + $pitch / 2.0 + 0.13}] $far
+    }
+
+    # Sources
+    for {set i 1} {$i < $nf} {incr i 2} {
+        set sx [strip_x $x $l $nf $i]
+        if {$on_rail} {
+            rect metal1 [expr {$sx - 0.13}] $y [expr {$sx + 0.13}] $strap_y
+        } else {
+            via1 $sx $track_y($source)
+            lappend reach($source) $sx
+        }
+    }
+
+    # Drains and gates
+    set pair 0
+    foreach rail $order {
+        set dx    [strip_x $x $l $nf [expr {2 * $pair + 2}]]
+        set drain [lindex $drains $rail]
+        set gate  [lindex $gates $rail]
+        set side  [lindex $sides $rail]
+        via1 $dx $track_y($drain)
+        lappend reach($drain) $dx
+        set edge [expr {$y + $side * $w / 2.0}]
+        set cy   [poly_head [expr {$dx - $pitch / 2.0 - $l / 2.0}] \
+                      [expr {$dx + $pitch / 2.0 + $l / 2.0}] $edge $side]
+        rect metal1 [expr {$dx - 0.13}] [expr {$cy - $side * 0.08}] \
+            [expr {$dx + 0.13}] $track_y($gate)
+        if {$layer($gate) eq "metal2"} { via1 $dx $track_y($gate) }
+        lappend reach($gate) $dx
+        incr pair
+    }
+
+    foreach net [array names reach] {
+        set xs [lsort -real $reach($net)]
+        set x1 [expr {min([lindex $xs 0], [lindex $xs end] - 0.5)}]
+        set x2 [expr {max([lindex $xs end], [lindex $xs 0] + 0.5)}]
+        hwire $layer($net) $track_y($net) $x1 $x2
+        set ::track($row,$net) [list $track_y($net) $x1 $x2 $layer($net)]
+    }
+    set ::track($row,width) [expr {$nf * $pitch + 0.3}]
+}
+
+# A net's track in a row is stretched to x and joined to Metal3 there. The
+# Metal2 of a Via1 and Via2 stack alone is under Metal2's minimum area.
 proc tap_track {row net x} {
-    lassign $::track($row,$net) y x1 x2
-    hwire metal2 $y [expr {min($x, $x1)}] [expr {max($x, $x2)}]
-    via2 $x $y
+    lassign $::track($row,$net) y x1 x2 layer
+    if {$layer eq ""} { set layer metal2 }
+    hwire $layer $y [expr {min($x, $x1)}] [expr {max($x, $x2)}]
+    switch $layer {
+        metal1 {
+            via1 $x $y
+            rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+            via2 $x $y
+        }
+        metal2 { via2 $x $y }
+        metal4 { via3 $x $y }
+        metal3 {}
+    }
+    return $y
+}
+
+# A track joined to Metal5, for the tail lines that pass over the other rows.
+proc tap_track5 {row net x} {
+    set y [tap_track $row $net $x]
+    via3 $x $y
+    via4 $x $y
     return $y
 }
 
@@ -276,56 +417,139 @@ proc resistor {name w l x y} {
 # ------------------------------------------------------------------------------
 # TIA inverter rows
 # ------------------------------------------------------------------------------
-# Common centroid A B B A in groups of half a rail's fingers, so every group
-# starts and ends on a source. The gate tracks of both rows are shared.
+# Common centroid A B B A in pairs, on one diffusion per row. The gates of rail
+# p are contacted between the rows and share one Metal1 track, and those of
+# rail n on the outer sides, on Metal2 tracks that the sources cross in Metal1
+# on their way to the straps. The drains run on Metal2 over the diffusions,
+# each on the side of the other rail's gates.
 
 proc tia_inverters {y_pmos y_nmos strap_vdd strap_vss} {
-    global tia_pmos_w tia_pmos_l tia_pmos_nf tia_nmos_w tia_nmos_l tia_nmos_nf
-    foreach {row type w l nf y strap strap_y rail gates} [list \
-            pmos pmos $tia_pmos_w $tia_pmos_l $tia_pmos_nf $y_pmos -1 $strap_vdd vdd {inp inn} \
-            nmos nmos $tia_nmos_w $tia_nmos_l $tia_nmos_nf $y_nmos  1 $strap_vss vss {inn inp}] {
-        set half [expr {$nf / 2}]
-        mos_row $row $type $w $l 0 $y $strap $strap_y \
-            [list {1 dummy} [list $half inp tiap] [list $nf inn tian] \
-                 [list $half inp tiap] {1 dummy}] \
-            $rail {tiap tian} $gates
+    global tia_pmos_w tia_pmos_l tia_pmos_nf tia_pmos_cover
+    global tia_nmos_w tia_nmos_l tia_nmos_nf tia_nmos_cover
+    set y_inp [expr {($y_pmos + $tia_pmos_w / 2.0 + $y_nmos - $tia_nmos_w / 2.0) / 2.0}]
+    foreach {row type w l nf cover y strap strap_y rail} [list \
+            pmos pmos $tia_pmos_w $tia_pmos_l $tia_pmos_nf $tia_pmos_cover $y_pmos -1 $strap_vdd vdd \
+            nmos nmos $tia_nmos_w $tia_nmos_l $tia_nmos_nf $tia_nmos_cover $y_nmos  1 $strap_vss vss] {
+        set quarter [expr {$nf / 4}]
+        set order [concat [lrepeat $quarter 0] [lrepeat [expr {2 * $quarter}] 1] \
+                       [lrepeat $quarter 0]]
+        set drain_dy [expr {min(1.0, $w * $cover / 200.0 - 0.3)}]
+        set y_inn [expr {$y + $strap * ($w / 2.0 + 0.45)}]
+        cc_row $row $type $w $l $cover 0 $y $order $rail {tiap tian} {inp inn} \
+            [list [expr {-$strap}] $strap] \
+            [list tiap [expr {$strap * $drain_dy}] tian [expr {-$strap * $drain_dy}]] \
+            [list inp $y_inp metal1 inn $y_inn metal2] $strap $strap_y
     }
     set width [expr {$::track(pmos,width) + 0.8}]
     rect nwell [expr {-$width / 2.0}] $strap_vdd \
-        [expr {$width / 2.0}] [expr {$y_pmos + $tia_pmos_w / 2.0 + 0.45}]
+        [expr {$width / 2.0}] [expr {$y_pmos + $tia_pmos_w / 2.0 + 0.31}]
 }
 
 # ------------------------------------------------------------------------------
 # Common-mode sinks
 # ------------------------------------------------------------------------------
 # Each group holds two strings of two units in series, vss sink in sink vss,
-# so the input strip is shared and the row ends on vss. Groups of the two
-# rails alternate in two rows, A B A B A under B A B A B, with a dummy finger
-# at each end. The gates face each other between the rows, and the inner
-# nodes of the strings run on tracks beside the straps. The track order turns
-# over from one row to the other, so each input lies once beside the gates
-# and once beside its own inner node.
+# so the input strip is shared. The groups of a row lie on one diffusion and
+# share their vss strips, with a dummy finger at each end. Groups of the two
+# rails alternate in two rows, A B A B A under B A B A B, which face each
+# other with their joined gates. The inputs run over the diffusion on Metal4
+# beside the strap and Metal3 beside the gates, which take less of the gates
+# and strips below than Metal2 and keep the two inputs a layer apart, and the
+# inner nodes of the strings run on tracks beside the straps. The input order
+# turns over from one row to the other, so each input lies once beside the
+# gates and once beside the inner nodes.
+
+proc sink_row {row y strap strap_y order} {
+    global sink_w sink_l
+    set rails  {{inp sink_p} {inn sink_n}}
+    set pitch  [expr {$sink_l + $::finger_space}]
+    set nf     [expr {4 * [llength $order] + 2}]
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_nmos $row w $sink_w l $sink_l nf $nf guard 0 \
+        conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0
+    select cell $row
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {-($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
+    select clear
+
+    # Gates of the units joined by one Metal1 bar, dummies shorted to vss
+    set gate_edge  [expr {$y - $strap * $sink_w / 2.0}]
+    set strap_edge [expr {$y + $strap * $sink_w / 2.0}]
+    for {set j 0} {$j < $nf} {incr j} {
+        set fx [expr {($j + 0.5 - $nf / 2.0) * $pitch}]
+        set x1 [expr {$fx - $sink_l / 2.0}]
+        set x2 [expr {$fx + $sink_l / 2.0}]
+        if {$j == 0 || $j == $nf - 1} {
+            set cy [poly_head $x1 $x2 $strap_edge $strap]
+            rect metal1 [expr {$fx - $pitch / 2.0 - 0.13}] $y [expr {$fx + $pitch / 2.0 + 0.13}] $strap_y
+        } else {
+            set bar [poly_head $x1 $x2 $gate_edge [expr {-$strap}]]
+        }
+    }
+    set ends [expr {($nf / 2.0 - 1.5) * $pitch + 0.13}]
+    rect metal1 -$ends [expr {$bar - 0.08}] $ends [expr {$bar + 0.08}]
+
+    set inputs {}
+    set sinks  {}
+    foreach rail $order {
+        lassign [lindex $rails $rail] input sink
+        if {$input ni $inputs} {
+            lappend inputs $input
+            lappend sinks $sink
+        }
+    }
+    foreach input $inputs sink $sinks j {0 1} layer_j {metal4 metal3} {
+        set layer($input)   $layer_j
+        set track_y($input) [expr {$y - $strap * ($j - 0.5) * ($sink_w - 0.5)}]
+        set track_y($sink)  [expr {$y + $strap * ($sink_w / 2.0 + $::sink_gap + $j * $::track_pitch)}]
+    }
+
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [strip_x 0 $sink_l $nf $i]
+        set k  [expr {($i - 1) % 4}]
+        if {$i < 2 || $i > $nf - 2 || $k == 0} {
+            rect metal1 [expr {$sx - 0.13}] $y [expr {$sx + 0.13}] $strap_y
+            continue
+        }
+        lassign [lindex $rails [lindex $order [expr {($i - 1) / 4}]]] input sink
+        if {$k == 2} {
+            via1 $sx $track_y($input)
+            rect metal2 [expr {$sx - 0.15}] [expr {$track_y($input) - 0.25}] \
+                [expr {$sx + 0.15}] [expr {$track_y($input) + 0.25}]
+            via2 $sx $track_y($input)
+            if {$layer($input) eq "metal4"} { via3 $sx $track_y($input) }
+            lappend reach($input) $sx
+        } else {
+            rect metal1 [expr {$sx - 0.13}] $y [expr {$sx + 0.13}] $track_y($sink)
+            via1 $sx $track_y($sink)
+            lappend reach($sink) $sx
+        }
+    }
+    foreach net [array names reach] {
+        set track_layer [expr {$net in $inputs ? $layer($net) : "metal2"}]
+        set xs [lsort -real $reach($net)]
+        hwire $track_layer $track_y($net) [lindex $xs 0] [lindex $xs end]
+        set ::track($row,$net) [list $track_y($net) [lindex $xs 0] [lindex $xs end] $track_layer]
+    }
+
+    # nbias takes the gate bar at the axis
+    set tap [expr {$bar - $strap * 0.3}]
+    rect metal1 -0.15 $bar 0.15 [expr {$bar - $strap * 0.45}]
+    via1 0 $tap
+    set ::track($row,nbias) [list $tap -0.5 0.5]
+    set ::track($row,width) [expr {$nf * $pitch + 0.3}]
+}
 
 proc cm_sinks {y_low y_high strap_low strap_high} {
-    global sink_w sink_l sink_nf
-    set rails {{inp sink_p} {inn sink_n}}
+    global sink_nf
     foreach {row y strap strap_y first} [list \
             sink_low  $y_low  -1 $strap_low  0 \
             sink_high $y_high  1 $strap_high 1] {
-        set groups [list {1 dummy}]
-        set inputs {}
-        set sinks  {}
+        set order {}
         for {set i 0} {$i < $sink_nf / 2} {incr i} {
-            lassign [lindex $rails [expr {($i + $first) % 2}]] input sink
-            lappend groups [list 4 nbias [list vss $sink $input $sink vss]]
-            if {$input ni $inputs} {
-                lappend inputs $input
-                lappend sinks $sink
-            }
+            lappend order [expr {($i + $first) % 2}]
         }
-        lappend groups {1 dummy}
-        mos_row $row nmos $sink_w $sink_l 0 $y $strap $strap_y $groups vss \
-            $inputs {nbias} $sinks
+        sink_row $row $y $strap $strap_y $order
     }
 }
 
@@ -351,21 +575,26 @@ proc feedback_resistors {y strap_vss} {
 # ------------------------------------------------------------------------------
 # LA stage 1
 # ------------------------------------------------------------------------------
-# The tail is split over two rows that share a vss strap. The input pair is
-# A B B A with a dummy finger at each end and its loads above it.
+# The tail is split over two rows that face each other across their gate
+# tracks. The input pair is A B B A in pairs on one diffusion, with its gates
+# below it, towards the TIA, and its dummies above it. Rail n takes the outer
+# pairs here, since rail p takes them in the TIA rows, so each TIA output has
+# one long gate or drain track.
 
-proc la_stage1 {y_tail_low y_tail_high strap_mid y_pair strap_pair} {
-    global tail1_w tail1_l tail1_nf pair1_w pair1_l pair1_nf load1_w load1_l
+proc la_stage1 {y_tail_low strap_low y_tail_high strap_high y_pair y_gates} {
+    global tail1_w tail1_l tail1_nf pair1_w pair1_l pair1_nf pair1_cover
     set half [expr {$tail1_nf / 2}]
-    mos_row tail1_low nmos $tail1_w $tail1_l 0 $y_tail_low 1 $strap_mid \
+    mos_row tail1_low nmos $tail1_w $tail1_l 0 $y_tail_low -1 $strap_low \
         [list [list $half nbias tail1]] vss {tail1} {nbias}
-    mos_row tail1_high nmos $tail1_w $tail1_l 0 $y_tail_high -1 $strap_mid \
+    mos_row tail1_high nmos $tail1_w $tail1_l 0 $y_tail_high 1 $strap_high \
         [list [list $half nbias tail1]] vss {tail1} {nbias}
-    set group [expr {$pair1_nf / 2}]
-    mos_row pair1 nmos $pair1_w $pair1_l 0 $y_pair -1 $strap_pair \
-        [list {1 dummy} [list $group tiap stage1_n] [list $pair1_nf tian stage1_p] \
-             [list $group tiap stage1_n] {1 dummy}] \
-        tail1 {stage1_n stage1_p} {tiap tian}
+    set quarter [expr {$pair1_nf / 4}]
+    set order [concat [lrepeat $quarter 1] [lrepeat [expr {2 * $quarter}] 0] \
+                   [lrepeat $quarter 1]]
+    set dy [expr {$pair1_w * $pair1_cover / 200.0 - 0.3}]
+    cc_row pair1 nmos $pair1_w $pair1_l $pair1_cover 0 $y_pair $order tail1 {stage1_n stage1_p} \
+        {tiap tian} {-1 -1} [list stage1_n $dy tail1 0 stage1_p -$dy] \
+        [list tiap [lindex $y_gates 0] metal1 tian [lindex $y_gates 1] metal1] 1 0
 }
 
 proc la_loads1 {y} {
@@ -379,12 +608,12 @@ proc la_loads1 {y} {
 # ------------------------------------------------------------------------------
 # LA stage 2
 # ------------------------------------------------------------------------------
-# The pair is mirrored about the axis, and its tail is one row under both
-# halves.
+# The pair is mirrored about the axis, and its tail is one row across both
+# halves, with the other tails.
 
 proc la_stage2 {y_tail strap_tail y_pair strap_pair x_pair} {
     global tail2_w tail2_l tail2_nf pair2_w pair2_l pair2_nf
-    mos_row tail2 nmos $tail2_w $tail2_l 0 $y_tail 1 $strap_tail \
+    mos_row tail2 nmos $tail2_w $tail2_l 0 $y_tail -1 $strap_tail \
         [list [list $tail2_nf nbias tail2]] vss {tail2} {nbias}
     mos_row pair2_n nmos $pair2_w $pair2_l -$x_pair $y_pair -1 $strap_pair \
         [list [list $pair2_nf stage1_p outn]] tail2 {outn} {stage1_p}
@@ -402,65 +631,67 @@ proc la_loads2 {y x_n x_p} {
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
-# Rows from the bottom: Rf, PMOS, NMOS, two sink rows, three tail rows, the
-# two pairs and the loads. Metal1 runs in the devices, Metal2 along the rows
-# and Metal3 between them. The TIA outputs climb to the LA on Metal4, which
-# couples less to the rows they pass. Each rail keeps its verticals on its own
-# side of the axis. nbias runs on the axis from the gates between the sink
-# rows to the tails, so each TIA input crosses it once, on Metal2 over the
-# upper sink row, and reaches the sinks by a Metal3 line at the outer end of
-# the rows, beyond the ends of the gate tracks.
+# Rows from the bottom: three tail rows and two sink rows, which take nbias,
+# then Rf, the PMOS and NMOS rows, the two pairs and the loads. The LA pairs
+# sit next to the TIA rows, so the TIA outputs stay short, and the LA tails
+# reach their pairs on Metal5. nbias runs on the axis in Metal5 from the tail
+# gates to the gates between the sink rows and stops there, so each TIA input
+# crosses it once, over the lower sink row. The two sink rows of an input are
+# joined by a Metal3 line beyond the outer end of the rows and their gates,
+# and the input enters there from the edge on Metal4. Each rail keeps its
+# verticals on its own side of the axis.
 
 proc core {} {
     global tia_pmos_w tia_nmos_w sink_w tail1_w tail2_w pair1_w pair2_w
     global rf_l load1_l load2_l resistor_pitch
 
-    set strap_rf    0.0
-    set y_rf        [expr {$strap_rf + 1.0 + $rf_l / 2.0 + 0.53}]
-    set strap_vdd   [expr {$y_rf + $rf_l / 2.0 + 0.53 + 1.2}]
-    set y_pmos      [expr {$strap_vdd + $tia_pmos_w / 2.0 + 0.95}]
-    set y_nmos      [expr {$y_pmos + ($tia_pmos_w + $tia_nmos_w) / 2.0 + 1.7}]
-    set strap_tia   [expr {$y_nmos + $tia_nmos_w / 2.0 + 0.95}]
-    set y_sink_low  [expr {$strap_tia + $sink_w / 2.0 + 1.85}]
-    set y_sink_high [expr {$y_sink_low + $sink_w + 1.7}]
-    set strap_sink  [expr {$y_sink_high + $sink_w / 2.0 + 1.85}]
-    set y_tail_low  [expr {$strap_sink + 0.8 + $tail1_w / 2.0 + 0.55}]
-    set strap_tail  [expr {$y_tail_low + $tail1_w / 2.0 + 0.95}]
-    set y_tail_high [expr {$strap_tail + $tail1_w / 2.0 + 0.95}]
-    set y_nbias_top [expr {$y_tail_high + $tail1_w / 2.0 + 0.55}]
-    set y_tail2     [expr {$y_nbias_top + $tail2_w / 2.0 + 0.55}]
-    set strap_pair  [expr {$y_tail2 + $tail2_w / 2.0 + 0.95}]
-    set y_pair1     [expr {$strap_pair + $pair1_w / 2.0 + 0.95}]
-    set y_pair2     [expr {$strap_pair + $pair2_w / 2.0 + 0.95}]
-    set y_load1     [expr {$y_pair1 + $pair1_w / 2.0 + 2.2 + $load1_l / 2.0}]
-    set y_load2     [expr {$y_pair2 + $pair2_w / 2.0 + 1.6 + $load2_l / 2.0}]
-    set strap_top   [expr {max($y_load1 + $load1_l / 2.0, $y_load2 + $load2_l / 2.0) + 1.5}]
+    set strap_tail   0.0
+    set y_tail_low   [expr {$strap_tail + 0.95 + $tail1_w / 2.0}]
+    set y_tail_high  [expr {$y_tail_low + $tail1_w + 1.7}]
+    set strap_tail2  [expr {$y_tail_high + $tail1_w / 2.0 + 0.95}]
+    set y_tail2      [expr {$strap_tail2 + 0.95 + $tail2_w / 2.0}]
+    set strap_sink   [expr {$y_tail2 + $tail2_w / 2.0 + 1.7}]
+    set y_sink_low   [expr {$strap_sink + $sink_w / 2.0 + $::sink_gap + 1.75}]
+    set y_sink_high  [expr {$y_sink_low + $sink_w + 2.0}]
+    set strap_rf     [expr {$y_sink_high + $sink_w / 2.0 + $::sink_gap + 1.75}]
+    set y_rf         [expr {$strap_rf + 1.0 + $rf_l / 2.0 + 0.53}]
+    set strap_vdd    [expr {$y_rf + $rf_l / 2.0 + 0.53 + 1.2}]
+    set y_pmos       [expr {$strap_vdd + 2.5 + $tia_pmos_w / 2.0}]
+    set y_nmos       [expr {$y_pmos + ($tia_pmos_w + $tia_nmos_w) / 2.0 + 1.4}]
+    set strap_pair   [expr {$y_nmos + $tia_nmos_w / 2.0 + 2.5}]
+    set y_pair1      [expr {$strap_pair + 3.85 + $pair1_w / 2.0}]
+    set y_pair2      [expr {$strap_pair + $pair2_w / 2.0 + 2.35}]
+    set y_load1      [expr {$y_pair1 + $pair1_w / 2.0 + 1.6 + $load1_l / 2.0}]
+    set y_load2      [expr {$y_pair2 + $pair2_w / 2.0 + 1.6 + $load2_l / 2.0}]
+    set strap_top    [expr {max($y_load1 + $load1_l / 2.0, $y_load2 + $load2_l / 2.0) + 1.5}]
+    set pair_edge    [expr {$y_pair1 - $pair1_w / 2.0}]
 
     # Devices
-    set rf_ends [feedback_resistors $y_rf $strap_rf]
-    tia_inverters $y_pmos $y_nmos $strap_vdd $strap_tia
-    cm_sinks $y_sink_low $y_sink_high $strap_tia $strap_sink
-    la_stage1 $y_tail_low $y_tail_high $strap_tail $y_pair1 $strap_pair
+    la_stage1 $y_tail_low $strap_tail $y_tail_high $strap_tail2 $y_pair1 \
+        [list [expr {$pair_edge - 0.6}] [expr {$pair_edge - 1.8}]]
     set x_gap   [expr {$::track(pair1,width) / 2.0 + 1.0}]
     set x_pair2 [expr {$x_gap + 1.0 + ($::pair2_nf * ($::pair2_l + $::finger_space) + 0.3) / 2.0}]
-    la_stage2 $y_tail2 $strap_pair $y_pair2 $strap_pair $x_pair2
+    la_stage2 $y_tail2 $strap_tail2 $y_pair2 $strap_pair $x_pair2
+    cm_sinks $y_sink_low $y_sink_high $strap_sink $strap_rf
+    set rf_ends [feedback_resistors $y_rf $strap_rf]
+    tia_inverters $y_pmos $y_nmos $strap_vdd $strap_pair
     set load1_ends [la_loads1 $y_load1]
     set strip [expr {($::pair2_l + $::finger_space) * 1.5}]
     set load2_ends [la_loads2 $y_load2 [expr {-$x_pair2 + $strip}] [expr {$x_pair2 - $strip}]]
 
     # Straps
     set edge [expr {$::track(tail1_low,width) / 2.0 + 0.6}]
-    strap vss $strap_rf   -$edge $edge p
-    strap vdd $strap_vdd  -$edge $edge n
-    strap vss $strap_tia  -$edge $edge p
-    strap vss $strap_sink -$edge $edge p
-    strap vss $strap_tail -$edge $edge p
-    strap vss $strap_pair -$edge $edge p
-    strap vdd $strap_top  -$edge $edge none
+    strap vss $strap_tail  -$edge $edge p
+    strap vss $strap_tail2 -$edge $edge p
+    strap vss $strap_sink  -$edge $edge p
+    strap vss $strap_rf    -$edge $edge p
+    strap vdd $strap_vdd   -$edge $edge n
+    strap vss $strap_pair  -$edge $edge p
+    strap vdd $strap_top   -$edge $edge none
     foreach side {-1 1} {
         set x [expr {$side * ($edge - 0.3)}]
-        vwire metal3 $x $strap_rf $strap_pair
-        foreach y [list $strap_rf $strap_tia $strap_sink $strap_tail $strap_pair] {
+        vwire metal3 $x $strap_tail $strap_pair
+        foreach y [list $strap_tail $strap_tail2 $strap_sink $strap_rf $strap_pair] {
             via2 $x $y
         }
         set x [expr {$side * ($edge - 1.0)}]
@@ -468,57 +699,75 @@ proc core {} {
         foreach y [list $strap_vdd $strap_top] { via2 $x $y }
     }
 
-    # TIA inputs and outputs
-    set x_rf  [expr {0.5 * $resistor_pitch}]
+    # TIA inputs
+    set x_rf   [expr {0.5 * $resistor_pitch}]
+    set x_tia  [expr {$::track(pmos,width) / 2.0 + 0.8}]
+    set x_sink [expr {$::track(sink_low,width) / 2.0 + 0.5}]
     lassign $rf_ends rf_low rf_high
-    set x_sink_end [expr {$::track(sink_low,width) / 2.0 - 0.84}]
-    foreach {side input output} {-1 inp tiap 1 inn tian} {
-        set x_in   [expr {$side * $x_rf}]
-        set x_out  [expr {$side * ($x_rf + 1.0)}]
-        set x_sink [expr {$side * $x_sink_end}]
-        via2 $x_in $rf_high
-        vwire metal3 $x_in $rf_high [tap_track pmos $input $x_in]
-        hwire metal2 $rf_low $x_in $x_out
-        via2 $x_out $rf_low
-        via3 $x_out $rf_low
-        foreach row {pmos nmos pair1} {
-            set top [tap_track $row $output $x_out]
-            via3 $x_out $top
+    foreach {side input} {-1 inp 1 inn} {
+        set x_in [expr {$side * $x_rf}]
+        set x_up [expr {$side * $x_tia}]
+        set x_end [expr {$side * $x_sink}]
+        set y_low [tap_track sink_low $input $x_end]
+        vwire metal3 $x_end $y_low [tap_track sink_high $input $x_end]
+        set y_high [tap_track sink_high $input $x_up]
+        via2 $x_in $rf_low
+        hwire metal3 $rf_low $x_in $x_up
+        if {$input eq "inp"} {
+            set top [tap_track pmos inp $x_up]
+        } else {
+            tap_track pmos inn $x_up
+            set top [tap_track nmos inn $x_up]
         }
-        vwire metal4 $x_out $rf_low $top
-        name_net $output metal4 $x_out [expr {$y_sink_low + 1.5}]
-        tap_track sink_low $input $x_sink
-        vwire metal3 $x_sink [tap_track pmos $input $x_sink] \
-            [tap_track sink_high $input $x_sink]
-        set y_port [lindex $::track(pmos,$input) 0]
-        hwire metal2 $y_port 0 [expr {$side * $edge}]
-        name_net $input metal2 [expr {$side * ($edge - 0.2)}] $y_port
+        vwire metal3 $x_up $y_high $top
+        if {[lindex $::track(sink_low,$input) 3] eq "metal3"} { via3 $x_end $y_low }
+        hwire metal4 $y_low $x_end [expr {$side * $edge}]
+        name_net $input metal4 [expr {$side * ($edge - 0.2)}] $y_low
+    }
+
+    # TIA outputs, on Metal4 over the rows
+    foreach {side output} {-1 tiap 1 tian} {
+        set x [expr {$side * $x_rf}]
+        via2 $x $rf_high
+        via3 $x $rf_high
+        foreach row {pmos nmos pair1} {
+            set top [tap_track $row $output $x]
+            via3 $x $top
+        }
+        vwire metal4 $x $rf_high $top
+        name_net $output metal4 $x [expr {($y_nmos + $strap_pair) / 2.0}]
     }
 
     # Inner nodes of the sink strings
     foreach {side net} {-1 sink_p 1 sink_n} {
         set x [expr {$side * 9.0}]
-        vwire metal3 $x [tap_track sink_low $net $x] [tap_track sink_high $net $x]
+        vwire metal5 $x [tap_track5 sink_low $net $x] [tap_track5 sink_high $net $x]
     }
 
     # Bias on the axis
-    vwire metal3 0 [tap_track sink_low nbias 0] [tap_track tail1_high nbias 0]
-    tap_track sink_high nbias 0
-    tap_track tail1_low nbias 0
-    name_net nbias metal3 0 $strap_tail
+    set y_gates [tap_track5 tail1_low nbias 0]
+    vwire metal3 0 $y_gates [tap_track tail1_high nbias 0]
+    vwire metal5 0 $y_gates [tap_track5 sink_high nbias 0]
+    foreach row {tail2 sink_low} { tap_track5 $row nbias 0 }
+    name_net nbias metal5 0 $strap_tail2
 
     # LA tails
+    # The stage-1 tail passes the TIA rows outside them and turns in at the end of
+    # its pair.
     foreach side {-1 1} {
-        set x [expr {$side * 3.6}]
-        tap_track tail1_high tail1 $x
-        vwire metal3 $x [tap_track tail1_low tail1 $x] [tap_track pair1 tail1 $x]
+        set x_pair [expr {$side * ($::track(pair1,width) / 2.0 - 1.2)}]
+        set x_side [expr {$side * ($x_tia + 1.5)}]
+        tap_track5 tail1_high tail1 $x_side
+        set y_pair [tap_track5 pair1 tail1 $x_pair]
+        vwire metal5 $x_side [tap_track5 tail1_low tail1 $x_side] $y_pair
+        hwire metal5 $y_pair $x_side $x_pair
     }
-    name_net xla_tail1 metal3 -3.6 $strap_tail
+    name_net xla_tail1 metal5 [expr {-$x_tia - 1.5}] $strap_tail2
     foreach {side row} {-1 pair2_n 1 pair2_p} {
         set x [expr {$side * ($x_pair2 + $strip)}]
-        vwire metal3 $x [tap_track tail2 tail2 $x] [tap_track $row tail2 $x]
+        vwire metal5 $x [tap_track5 tail2 tail2 $x] [tap_track5 $row tail2 $x]
     }
-    name_net xla_tail2 metal3 [expr {-$x_pair2 - $strip}] $strap_pair
+    name_net xla_tail2 metal5 [expr {-$x_pair2 - $strip}] $strap_sink
 
     # Stage-1 outputs to the loads and to stage 2
     foreach {side net row} {-1 stage1_n pair2_p 1 stage1_p pair2_n} {

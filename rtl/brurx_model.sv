@@ -63,7 +63,8 @@ module brurx_model #(
     // --------------------------------------------------------------------------
     // Transimpedance and pole of one rail
     // --------------------------------------------------------------------------
-    // Zt = Rf (1 - 1/(gm Rf)) a/(1+a) with a = gm/go, architecture section 3.
+    // Zt = Rf (1 - 1/(gm Rf)) a/(1+a) with a = gm/go, the low-frequency
+    // transimpedance of a shunt-feedback inverter of its own gain a.
     // The pole is the first-order term of the TIA's denominator with Ci, Cf
     // and Co, G (gm + go) / ((go + G)(Ci + Cf) + Cf (gm - G) + Co G). The
     // second-order term and the zero at gm/Cf are left out, which puts the

@@ -7,7 +7,6 @@ E {}
 T {bias.sch  NMOS mirror reference from iref} -220 -320 0 0 0.4 0.4 {}
 T {two 2u/1u fingers at 10 uA each set the mirror unit;
 L of 1u keeps the copies matched and their output resistance high} 60 -60 0 0 0.2 0.2 {}
-T {nbias routing to sinks, tails and injector} 260 40 0 0 0.2 0.2 {}
 T {1.3 kOhm with the mirror gates filters the kick of the latch
 and injector. Its noise reaches both sinks alike and cancels.
 Start-up is set by iref charging 2.4 pF of gates, not by this RC} 100 120 0 0 0.2 0.2 {}
@@ -23,9 +22,3 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 240 -30 0 0 {name=l5 lab=nbias}
-C {devices/lab_pin.sym} 240 30 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l7 lab=iref}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l8 lab=vss}

@@ -91,40 +91,42 @@ C {devices/lab_pin.sym} -780 70 0 0 {name=l45 lab=buf_p}
 C {devices/lab_pin.sym} -780 130 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} -820 100 0 0 {name=l47 lab=latch_p}
 C {devices/lab_pin.sym} -780 100 0 0 {name=l48 lab=vss}
-T {first buffer skewed low, so the common-mode
-dip of both latch nodes does not trip it} -760 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -50 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first buffer, narrow so it loads the latch node little,
+trip point about half the supply} -760 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -50 0 0 {name=M21 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 -20 0 0 {name=l49 lab=buf_p}
 C {devices/lab_pin.sym} -780 -80 0 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} -820 -50 0 0 {name=l51 lab=latch_p}
 C {devices/lab_pin.sym} -780 -50 0 0 {name=l52 lab=vdd}
-T {weak pull-up of the skew} -760 -70 0 0 0.2 0.2 {}
+T {1.2u for the rising edge that drives a set,
+a 5 mV decision leaves the other side under 0.2 V} -760 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1100 100 0 0 {name=M22 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1080 70 0 0 {name=l53 lab=buf_n}
 C {devices/lab_pin.sym} -1080 130 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} -1120 100 0 0 {name=l55 lab=latch_n}
 C {devices/lab_pin.sym} -1080 100 0 0 {name=l56 lab=vss}
 T {matched to M20} -1060 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -50 0 0 {name=M23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -50 0 0 {name=M23 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1080 -20 0 0 {name=l57 lab=buf_n}
 C {devices/lab_pin.sym} -1080 -80 0 0 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} -1120 -50 0 0 {name=l59 lab=latch_n}
 C {devices/lab_pin.sym} -1080 -50 0 0 {name=l60 lab=vdd}
 T {matched to M21} -1060 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 400 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 400 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 370 0 0 {name=l61 lab=set_n}
 C {devices/lab_pin.sym} -780 430 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} -820 400 0 0 {name=l63 lab=buf_p}
 C {devices/lab_pin.sym} -780 400 0 0 {name=l64 lab=vss}
-T {second buffer, unskewed,
-about fanout 2 into the NAND} -760 380 0 0 0.2 0.2 {}
+T {second buffer, 1u for a fast fall of set_n,
+the edge that sets q} -760 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 250 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 280 0 0 {name=l65 lab=set_n}
 C {devices/lab_pin.sym} -780 220 0 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} -820 250 0 0 {name=l67 lab=buf_p}
 C {devices/lab_pin.sym} -780 250 0 0 {name=l68 lab=vdd}
-T {twice the NMOS for an even edge} -760 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1100 400 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as wide as the NMOS, its rising edge
+only restores set_n during reset} -760 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 400 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1080 370 0 0 {name=l69 lab=reset_n}
 C {devices/lab_pin.sym} -1080 430 0 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} -1120 400 0 0 {name=l71 lab=buf_n}
@@ -148,13 +150,13 @@ C {devices/lab_pin.sym} 780 -50 0 0 {name=l79 lab=set_n}
 C {devices/lab_pin.sym} 820 -50 0 0 {name=l80 lab=vdd}
 T {set pull-up, 2u so q rises
 as fast as a reset drops it} 840 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -50 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -50 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -20 0 0 {name=l81 lab=q}
 C {devices/lab_pin.sym} 1020 -80 0 0 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 980 -50 0 0 {name=l83 lab=qb}
 C {devices/lab_pin.sym} 1020 -50 0 0 {name=l84 lab=vdd}
-T {holding pull-up, narrow so a reset
-fights little of it} 1040 -70 0 0 0.2 0.2 {}
+T {holding pull-up, 0.3u so a reset through
+the series pull-down fights little of it} 1040 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l85 lab=q}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l86 lab=set_mid}
@@ -174,7 +176,7 @@ C {devices/lab_pin.sym} 1320 -80 0 0 {name=l94 lab=vdd}
 C {devices/lab_pin.sym} 1280 -50 0 0 {name=l95 lab=reset_n}
 C {devices/lab_pin.sym} 1320 -50 0 0 {name=l96 lab=vdd}
 T {matched to M12} 1340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -50 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -50 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -20 0 0 {name=l97 lab=qb}
 C {devices/lab_pin.sym} 1520 -80 0 0 {name=l98 lab=vdd}
 C {devices/lab_pin.sym} 1480 -50 0 0 {name=l99 lab=q}
@@ -192,14 +194,14 @@ C {devices/lab_pin.sym} 1320 280 0 0 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 1280 250 0 0 {name=l107 lab=q}
 C {devices/lab_pin.sym} 1320 250 0 0 {name=l108 lab=vss}
 T {matched to M15} 1340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l127 lab=set_mid}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l128 lab=vss}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l129 lab=buf_n}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l130 lab=vss}
-T {pull-down of q on a reset, beside M15,
-so q need not wait for qb} 840 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-down of q on a reset, beside M15, so q need not
+wait for qb, 2u since it works in series with M14} 840 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 370 0 0 {name=l131 lab=reset_mid}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l133 lab=buf_p}

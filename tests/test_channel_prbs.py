@@ -9,9 +9,10 @@ import unittest
 from benches import channel_prbs, prbs7
 from tests import signals
 
-VDD  = 1.2
-UI   = prbs7.UNIT_INTERVAL
-STEP = 10e-12
+VDD    = 1.2
+UI     = prbs7.UNIT_INTERVAL
+STEP   = 10e-12
+CORNER = {"process": "tt", "vdd": 1.2, "temp": 27}
 
 
 def ramp(time, events, start_level):
@@ -63,7 +64,7 @@ def channel(phase=0.6 * UI, latency=2, flipped=(), q_delay=0.3 * UI, q_delays=No
 
 def write(folder, time, waves):
     folder = pathlib.Path(folder)
-    rows = [" ".join(f"{time[i]:.6e} {waves[name][i]:.6e}" for name in ("dout", "q", "clock")) for i in range(len(time))]
+    rows = [" ".join(f"{time[i]:.6e} {waves[name][i]:.6e}" for name in ("dout", "q", "clock", "sample_clock")) for i in range(len(time))]
     (folder / "channel_prbs.dat").write_text("\n".join(rows) + "\n")
     rows = [" ".join(f"{time[i]:.6e} {waves[name][i]:.6e}" for name in ("la", "sample_clock")) for i in range(len(time))]
     (folder / "channel_prbs_la.dat").write_text("\n".join(rows) + "\n")
@@ -73,7 +74,7 @@ def write(folder, time, waves):
 class ErrorCount(unittest.TestCase):
     def figures(self, **options):
         with tempfile.TemporaryDirectory() as folder:
-            return channel_prbs.figures(write(folder, *channel(**options)), VDD)
+            return channel_prbs.figures(write(folder, *channel(**options)), VDD, CORNER)
 
     def test_clean_channel_has_no_error(self):
         self.assertEqual(self.figures()["errors"], 0)
@@ -94,7 +95,7 @@ class ErrorCount(unittest.TestCase):
         time, waves = channel()
         waves["dout"] = [0.5 * VDD] * len(time)
         with tempfile.TemporaryDirectory() as folder:
-            self.assertEqual(channel_prbs.figures(write(folder, time, waves), VDD)["errors"], 127)
+            self.assertEqual(channel_prbs.figures(write(folder, time, waves), VDD, CORNER)["errors"], 127)
 
     def test_bit_never_compared_is_an_error(self):
         time, waves = channel()
@@ -102,37 +103,62 @@ class ErrorCount(unittest.TestCase):
         time = [time[i] for i in keep]
         waves = {name: [values[i] for i in keep] for name, values in waves.items()}
         with tempfile.TemporaryDirectory() as folder:
-            self.assertGreaterEqual(channel_prbs.figures(write(folder, time, waves), VDD)["errors"], 27)
+            self.assertGreaterEqual(channel_prbs.figures(write(folder, time, waves), VDD, CORNER)["errors"], 27)
 
 
 class Retiming(unittest.TestCase):
-    def margins(self, **options):
+    """Margins are the window less the kit's requirement at the measured slews."""
+
+    def figures(self, **options):
         with tempfile.TemporaryDirectory() as folder:
-            result = channel_prbs.figures(write(folder, *channel(**options)), VDD)
-        return result["setup_margin_ns"], result["hold_margin_ns"]
+            return channel_prbs.figures(write(folder, *channel(**options)), VDD, CORNER)
+
+    def windows(self, **options):
+        result = self.figures(**options)
+        return (result["setup_margin_ns"] + result["setup_requirement_ns"],
+                result["hold_margin_ns"] + result["hold_requirement_ns"])
 
     def test_known_windows(self):
-        setup, hold = self.margins(q_delay=0.3 * UI)
-        self.assertAlmostEqual(setup, (0.7 * UI - channel_prbs.FLOP_SETUP) * 1e9, delta=0.02)
-        self.assertAlmostEqual(hold, (0.3 * UI - channel_prbs.FLOP_HOLD) * 1e9, delta=0.02)
+        setup, hold = self.windows(q_delay=0.3 * UI)
+        self.assertAlmostEqual(setup, 0.7 * UI * 1e9, delta=0.02)
+        self.assertAlmostEqual(hold, 0.3 * UI * 1e9, delta=0.02)
+
+    def test_requirements_are_the_kits(self):
+        result = self.figures()
+        self.assertGreater(result["setup_requirement_ns"], 0.02)
+        self.assertLess(result["setup_requirement_ns"], 0.5)
+        self.assertLess(result["setup_margin_ns"], 0.7 * UI * 1e9)
 
     def test_late_data_moves_setup_down_and_hold_up(self):
-        early_setup, early_hold = self.margins(q_delay=0.2 * UI)
-        late_setup, late_hold = self.margins(q_delay=0.5 * UI)
+        early_setup, early_hold = self.windows(q_delay=0.2 * UI)
+        late_setup, late_hold = self.windows(q_delay=0.5 * UI)
         self.assertAlmostEqual(early_setup - late_setup, 0.3 * UI * 1e9, delta=0.02)
         self.assertAlmostEqual(late_hold - early_hold, 0.3 * UI * 1e9, delta=0.02)
 
     def test_worst_is_taken_in_either_order(self):
         for delays in ((0.2 * UI, 0.5 * UI), (0.5 * UI, 0.2 * UI)):
-            setup, hold = self.margins(q_delays=delays)
-            self.assertAlmostEqual(setup, (0.5 * UI - channel_prbs.FLOP_SETUP) * 1e9, delta=0.02)
-            self.assertAlmostEqual(hold, (0.2 * UI - channel_prbs.FLOP_HOLD) * 1e9, delta=0.02)
+            setup, hold = self.windows(q_delays=delays)
+            self.assertAlmostEqual(setup, 0.5 * UI * 1e9, delta=0.02)
+            self.assertAlmostEqual(hold, 0.2 * UI * 1e9, delta=0.02)
+
+    def test_settling_is_measured_from_the_slicer_clock(self):
+        # q reaches 90 % 18 ps into its ramp and the clocks cross half the supply at
+        # 10 ps, within a few ps of interpolation on the 10 ps grid.
+        self.assertAlmostEqual(self.figures(q_delay=0.3 * UI)["settle_ps"], 0.3 * UI * 1e12 + 8, delta=5)
+        late = self.figures(q_delay=0.3 * UI, sample_delay=0.1 * UI)["settle_ps"]
+        self.assertAlmostEqual(late, 0.2 * UI * 1e12 + 8, delta=5)
+
+    def test_missing_corner_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, *channel())
+            with self.assertRaises(channel_prbs.MeasureError):
+                channel_prbs.figures(folder, VDD, {"process": "tt", "vdd": 1.5, "temp": 85})
 
 
 class SamplingWindow(unittest.TestCase):
     def windows(self, **options):
         with tempfile.TemporaryDirectory() as folder:
-            result = channel_prbs.figures(write(folder, *channel(**options)), VDD)
+            result = channel_prbs.figures(write(folder, *channel(**options)), VDD, CORNER)
         return result["sample_setup_ui"], result["sample_hold_ui"]
 
     def test_known_window(self):
@@ -161,21 +187,21 @@ class SamplingWindow(unittest.TestCase):
         glitch = prbs7.bit_start(4) + 0.6 * UI + 0.05 * UI
         waves["la"] = [-value if glitch <= moment < glitch + 0.02 * UI else value for moment, value in zip(time, waves["la"])]
         with tempfile.TemporaryDirectory() as folder:
-            result = channel_prbs.figures(write(folder, time, waves), VDD)
+            result = channel_prbs.figures(write(folder, time, waves), VDD, CORNER)
         self.assertAlmostEqual(result["sample_hold_ui"], 0.4, delta=0.01)
 
 
 class BadInput(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaises(channel_prbs.MeasureError):
-            channel_prbs.figures("/nonexistent", VDD)
+            channel_prbs.figures("/nonexistent", VDD, CORNER)
 
     def test_missing_la_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, *channel())
             (pathlib.Path(folder) / "channel_prbs_la.dat").unlink()
             with self.assertRaises(channel_prbs.MeasureError):
-                channel_prbs.figures(folder, VDD)
+                channel_prbs.figures(folder, VDD, CORNER)
 
     def test_garbled_la_line_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -183,21 +209,21 @@ class BadInput(unittest.TestCase):
             with open(pathlib.Path(folder) / "channel_prbs_la.dat", "a") as file:
                 file.write("1e-6 0.3 1e-6 0.1 1e-6\n")
             with self.assertRaises(channel_prbs.MeasureError):
-                channel_prbs.figures(folder, VDD)
+                channel_prbs.figures(folder, VDD, CORNER)
 
     def test_flat_slicer_clock_fails(self):
         time, waves = channel()
         waves["sample_clock"] = [0.0] * len(time)
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(channel_prbs.MeasureError):
-                channel_prbs.figures(write(folder, time, waves), VDD)
+                channel_prbs.figures(write(folder, time, waves), VDD, CORNER)
 
     def test_flat_la_output_fails(self):
         time, waves = channel()
         waves["la"] = [0.4] * len(time)
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(channel_prbs.MeasureError):
-                channel_prbs.figures(write(folder, time, waves), VDD)
+                channel_prbs.figures(write(folder, time, waves), VDD, CORNER)
 
     def test_garbled_line_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -205,7 +231,7 @@ class BadInput(unittest.TestCase):
             path = pathlib.Path(folder) / "channel_prbs.dat"
             path.write_text("0 0 0 0 0 0\n1e-9 0.1 1e-9 nan? 1e-9 0\n")
             with self.assertRaises(channel_prbs.MeasureError):
-                channel_prbs.figures(folder, VDD)
+                channel_prbs.figures(folder, VDD, CORNER)
 
     def test_short_line_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -213,14 +239,14 @@ class BadInput(unittest.TestCase):
             path = pathlib.Path(folder) / "channel_prbs.dat"
             path.write_text("0 0 0 0 0 0\n1e-9 0.1 1e-9 0\n")
             with self.assertRaises(channel_prbs.MeasureError):
-                channel_prbs.figures(folder, VDD)
+                channel_prbs.figures(folder, VDD, CORNER)
 
     def test_flat_clock_fails(self):
         time, waves = channel()
         waves["clock"] = [0.0] * len(time)
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(channel_prbs.MeasureError):
-                channel_prbs.figures(write(folder, time, waves), VDD)
+                channel_prbs.figures(write(folder, time, waves), VDD, CORNER)
 
 
 class Pattern(unittest.TestCase):

@@ -7,7 +7,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from benches.model_measure import error_count, read_prbs, read_sine, sine_amplitude
+from benches.model_measure import (check_light, error_count, light_figures, read_light, read_prbs, read_sine,
+                                   sine_amplitude)
 from benches.waveform import MeasureError
 
 
@@ -29,6 +30,70 @@ def prbs7(count):
 
 def delayed(bits, latency, fill=0):
     return [fill] * latency + bits[:len(bits) - latency]
+
+
+def rails(levels, ipp, ibg):
+    """Photocurrents of rails p and n for levels b of rail p."""
+    return [ibg + ipp / 2 * b for b in levels], [ibg + ipp / 2 * (1 - b) for b in levels]
+
+
+class LightFigures(unittest.TestCase):
+
+    levels = prbs7(127)
+
+    def test_known_prbs(self):
+        figures = light_figures(self.levels, *rails(self.levels, 8e-6, 10e-6))
+        self.assertAlmostEqual(figures["swing"],  8e-6, delta=1e-12)
+        self.assertAlmostEqual(figures["slope"],  8e-6, delta=1e-12)
+        self.assertAlmostEqual(figures["dark_p"], 10e-6, delta=1e-12)
+        self.assertAlmostEqual(figures["dark_n"], 10e-6, delta=1e-12)
+        check_light(figures, 8e-6, 10e-6)
+
+    def test_known_sine(self):
+        levels  = [(1 + math.sin(2 * math.pi * n / 400)) / 2 for n in range(400)]
+        figures = light_figures(levels, *rails(levels, 1e-6, 10e-6))
+        self.assertAlmostEqual(figures["slope"], 1e-6, delta=1e-12)
+        check_light(figures, 1e-6, 10e-6)
+
+    def test_rails_in_antiphase_around_the_background_fail(self):
+        p = [10e-6 + (4e-6 if b else -4e-6) for b in self.levels]
+        n = [10e-6 - (4e-6 if b else -4e-6) for b in self.levels]
+        figures = light_figures(self.levels, p, n)
+        self.assertAlmostEqual(figures["swing"], 16e-6, delta=1e-12)
+        with self.assertRaises(MeasureError):
+            check_light(figures, 8e-6, 10e-6)
+
+    def test_twice_and_half_the_current_fail(self):
+        for ipp in (16e-6, 4e-6):
+            with self.assertRaises(MeasureError):
+                check_light(light_figures(self.levels, *rails(self.levels, ipp, 10e-6)), 8e-6, 10e-6)
+
+    def test_swapped_rails_fail(self):
+        p, n    = rails(self.levels, 8e-6, 10e-6)
+        figures = light_figures(self.levels, n, p)
+        self.assertAlmostEqual(figures["slope"], -8e-6, delta=1e-12)
+        with self.assertRaises(MeasureError):
+            check_light(figures, 8e-6, 10e-6)
+
+    def test_dark_rail_off_its_background_fails(self):
+        p, n = rails(self.levels, 8e-6, 10e-6)
+        with self.assertRaises(MeasureError):
+            check_light(light_figures(self.levels, p, [value + 0.2e-6 for value in n]), 8e-6, 10e-6)
+        with self.assertRaises(MeasureError):
+            check_light(light_figures(self.levels, [value - 0.2e-6 for value in p], n), 8e-6, 10e-6)
+
+    def test_background_and_current_swapped_fail(self):
+        with self.assertRaises(MeasureError):
+            check_light(light_figures(self.levels, *rails(self.levels, 10e-6, 8e-6)), 8e-6, 10e-6)
+
+    def test_one_level_fails(self):
+        with self.assertRaises(MeasureError):
+            light_figures([1] * 20, *rails([1] * 20, 8e-6, 10e-6))
+
+    def test_unequal_columns_fail(self):
+        p, n = rails(self.levels, 8e-6, 10e-6)
+        with self.assertRaises(MeasureError):
+            light_figures(self.levels, p, n[:-1])
 
 
 class SineAmplitude(unittest.TestCase):
@@ -101,6 +166,45 @@ class SineRecord(Record):
     def test_empty_fails(self):
         with self.assertRaises(MeasureError):
             read_sine(self.write(""))
+
+
+class LightRecord(Record):
+
+    name = "model_light.txt"
+
+    def lines(self, count=10):
+        return "".join(f"{n * 1.25:.6e} {n % 2:.6f} {10e-6 + 4e-6 * (n % 2):.9e} {14e-6 - 4e-6 * (n % 2):.9e}\n"
+                       for n in range(count))
+
+    def test_reads_columns(self):
+        levels, currents_p, currents_n = read_light(self.write(self.lines()))
+        self.assertEqual(levels[3], 1.0)
+        self.assertAlmostEqual(currents_p[3], 14e-6, delta=1e-15)
+        self.assertAlmostEqual(currents_n[3], 10e-6, delta=1e-15)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            read_light("/nonexistent/model_light.txt")
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(MeasureError):
+            read_light(self.write(self.lines() + "1e1 1.0 abc 1e-5\n"))
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(MeasureError):
+            read_light(self.write(self.lines() + "1e1 1.0 1e-5\n"))
+
+    def test_not_finite_fails(self):
+        with self.assertRaises(MeasureError):
+            read_light(self.write(self.lines() + "1e1 1.0 inf 1e-5\n"))
+
+    def test_level_out_of_range_fails(self):
+        with self.assertRaises(MeasureError):
+            read_light(self.write(self.lines() + "1e1 2.0 1e-5 1e-5\n"))
+
+    def test_short_record_fails(self):
+        with self.assertRaises(MeasureError):
+            read_light(self.write(self.lines(5)))
 
 
 class ErrorCount(unittest.TestCase):

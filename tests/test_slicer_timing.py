@@ -2,10 +2,7 @@
 # test_slicer_timing.py                 SR latch output settling and stillness
 # ==============================================================================
 
-import os
 import pathlib
-import subprocess
-import sys
 import tempfile
 import unittest
 
@@ -79,19 +76,6 @@ class Timing(unittest.TestCase):
             path = write(folder, *waves([300e-12]), garble=True)
             with self.assertRaises(MeasureError):
                 slicer_timing.figures(path, VDD, 0.0, EDGES * UI)
-
-    def test_script_exits_non_zero_without_its_folder(self):
-        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        run = subprocess.run([sys.executable, "-m", "benches.slicer_timing"], env=environment,
-                             capture_output=True, text=True)
-        self.assertNotEqual(run.returncode, 0)
-
-    def test_script_exits_non_zero_on_missing_waveform(self):
-        with tempfile.TemporaryDirectory() as folder:
-            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD=str(VDD))
-            run = subprocess.run([sys.executable, "-m", "benches.slicer_timing"], env=environment,
-                                 capture_output=True, text=True)
-            self.assertNotEqual(run.returncode, 0)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_wiring.py                     tests of the TIA node capacitance reader
+# test_wiring.py          tests of the TIA node capacitance and edge fingers
 # ==============================================================================
 
 import unittest
@@ -48,6 +48,12 @@ class NodeCapacitance(unittest.TestCase):
         self.assertAlmostEqual(found[("inp", "nbias")], 0.75, places=9)
         self.assertAlmostEqual(found[("inn", "nbias")], 0.0, places=9)
 
+    def test_coupling_between_the_rails(self):
+        devices = flatten(parse(FLAT.replace("C1 inp nbias 0.5f", "C1 inp nbias 0.5f\nC6 inn inp 0.4f\nC7 tian tiap 0.2f")), "afe")
+        found = wiring.coupling(devices)
+        self.assertAlmostEqual(found[("inp", "inn")], 0.4, places=9)
+        self.assertAlmostEqual(found[("tiap", "tian")], 1.7, places=9)
+
     def test_garbled_value_fails(self):
         with self.assertRaises(MeasureError):
             totals(FLAT.replace("C0 inp vss 2f", "C0 inp vss 2ff?"))
@@ -59,3 +65,105 @@ class NodeCapacitance(unittest.TestCase):
     def test_missing_core_fails(self):
         with self.assertRaises(MeasureError):
             totals(FLAT.replace(".subckt afe", ".subckt core"))
+
+
+# ------------------------------------------------------------------------------
+# Edge fingers
+# ------------------------------------------------------------------------------
+# One row of w = 3u fingers: a shared strip reads 0.57p and 3.38u, an end strip
+# 1.02p and 6.68u. Rail p has two fingers at an end, rail n one.
+
+SHARED = "ad=0.57p pd=3.38u as=0.57p ps=3.38u"
+ROW = f"""* extracted
+.subckt afe inp inn tiap tian outp outn nbias vdd vss
+X0 vss vss vss vss sg13_lv_nmos ad=1.02p pd=6.68u as=0 ps=0 w=3u l=0.13u pre_layout=0
+X1 tiap inp vss vss sg13_lv_nmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=3u l=0.13u pre_layout=0
+X2 vss inp tiap vss sg13_lv_nmos {SHARED} w=3u l=0.13u pre_layout=0
+X3 tian inn vss vss sg13_lv_nmos {SHARED} w=3u l=0.13u pre_layout=0
+X4 vss inn tian vss sg13_lv_nmos {SHARED} w=3u l=0.13u pre_layout=0
+X5 tiap inp vss vss sg13_lv_nmos ad=0.57p pd=3.38u as=0.57p ps=3.38u w=3u l=0.13u pre_layout=0
+X6 vss inp tiap vss sg13_lv_nmos ad=1.02p pd=6.68u as=0.57p ps=3.38u w=3u l=0.13u pre_layout=0
+X7 tian inn vss vss sg13_lv_nmos ad=1.02p pd=6.68u as=0.57p ps=3.38u w=3u l=0.13u pre_layout=0
+X8 vss vss vss vss sg13_lv_nmos ad=0.57p pd=3.38u as=0 ps=0 w=3u l=0.13u pre_layout=0
+X9 vss nbias xsink vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u pre_layout=0
+.ends
+"""
+NMOS_ONLY = [("tia_nmos", "sg13_lv_nmos", "inp", "inn")]
+
+
+def edges(text):
+    return wiring.edge_fingers(flatten(parse(text), "afe"), NMOS_ONLY)
+
+
+def swap_rails(text):
+    return text.replace(" inp ", " gate ").replace(" inn ", " inp ").replace(" gate ", " inn ")
+
+
+class EdgeFingers(unittest.TestCase):
+
+    def test_known_answer(self):
+        self.assertEqual(edges(ROW), {"tia_nmos_edge_p": 2, "tia_nmos_edge_n": 1, "tia_nmos_dummies": 2})
+
+    def test_rails_swapped(self):
+        self.assertEqual(edges(swap_rails(ROW)), {"tia_nmos_edge_p": 1, "tia_nmos_edge_n": 2, "tia_nmos_dummies": 2})
+
+    def test_all_shared_reads_zero(self):
+        text = "\n".join(line if not line.startswith(("X1 ", "X6 ", "X7 ")) else
+                         " ".join(line.split()[:6]) + f" {SHARED} w=3u l=0.13u" for line in ROW.splitlines())
+        self.assertEqual(edges(text)["tia_nmos_edge_p"], 0)
+        self.assertEqual(edges(text)["tia_nmos_edge_n"], 0)
+
+    def test_every_matched_device(self):
+        found = wiring.edge_fingers(flatten(parse(TIA_AND_PAIR), "afe"))
+        self.assertEqual(found["tia_pmos_edge_p"], 1)
+        self.assertEqual(found["tia_pmos_edge_n"], 0)
+        self.assertEqual(found["pair1_edge_p"], 0)
+        self.assertEqual(found["pair1_edge_n"], 1)
+
+    def test_strip_of_neither_kind_fails(self):
+        with self.assertRaises(MeasureError):
+            edges(ROW.replace("X3 tian inn vss vss sg13_lv_nmos ad=0.57p pd=3.38u",
+                              "X3 tian inn vss vss sg13_lv_nmos ad=0.57p pd=4.9u"))
+
+    def test_end_strip_no_larger_fails(self):
+        with self.assertRaises(MeasureError):
+            edges(ROW.replace("as=1.02p ps=6.68u", "as=0.3p ps=6.2u"))
+
+    def test_missing_perimeter_fails(self):
+        with self.assertRaises(MeasureError):
+            edges(ROW.replace("X4 vss inn tian vss sg13_lv_nmos ad=0.57p pd=3.38u",
+                              "X4 vss inn tian vss sg13_lv_nmos ad=0.57p"))
+
+    def test_zero_area_fails(self):
+        with self.assertRaises(MeasureError):
+            edges(ROW.replace("X2 vss inp tiap vss sg13_lv_nmos ad=0.57p", "X2 vss inp tiap vss sg13_lv_nmos ad=0"))
+
+    def test_garbled_area_fails(self):
+        with self.assertRaises(MeasureError):
+            edges(ROW.replace("X5 tiap inp vss vss sg13_lv_nmos ad=0.57p", "X5 tiap inp vss vss sg13_lv_nmos ad=0.5?7p"))
+
+    def test_schematic_device_fails(self):
+        with self.assertRaises(MeasureError):
+            edges(".subckt afe inp inn tiap tian outp outn nbias vdd vss\n"
+                  "X0 tiap inp vss vss sg13_lv_nmos w=12u l=0.13u ng=4\n"
+                  "X1 tian inn vss vss sg13_lv_nmos w=12u l=0.13u ng=4\n.ends\n")
+
+    def test_missing_rail_fails(self):
+        with self.assertRaises(MeasureError):
+            edges("\n".join(line for line in ROW.splitlines() if " inn " not in line))
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(MeasureError):
+            edges("* nothing\n")
+
+
+TIA_AND_PAIR = f"""* extracted
+.subckt afe inp inn tiap tian outp outn nbias vdd vss
+X0 tiap inp vss vss sg13_lv_nmos {SHARED} w=3u l=0.13u
+X1 tian inn vss vss sg13_lv_nmos {SHARED} w=3u l=0.13u
+X2 tiap inp vdd vdd sg13_lv_pmos ad=0.855p pd=4.88u as=1.53p ps=9.68u w=4.5u l=0.13u
+X3 tian inn vdd vdd sg13_lv_pmos ad=0.855p pd=4.88u as=0.855p ps=4.88u w=4.5u l=0.13u
+X4 xla_stage1_n tiap xla_tail1 vss sg13_lv_nmos ad=1.1875p pd=6.63u as=1.1875p ps=6.63u w=6.25u l=0.35u
+X5 xla_stage1_p tian xla_tail1 vss sg13_lv_nmos ad=2.125p pd=13.18u as=1.1875p ps=6.63u w=6.25u l=0.35u
+.ends
+"""

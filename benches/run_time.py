@@ -1,0 +1,74 @@
+# ==============================================================================
+# run_time.py                     core-minutes of each bench of a sign-off run
+# ==============================================================================
+
+import pathlib
+import sys
+
+from benches.waveform import MeasureError
+
+# ------------------------------------------------------------------------------
+# Run folders
+# ------------------------------------------------------------------------------
+# signoff gives every simulation a folder of its own, which holds the log of
+# its deck (run.log) or of its command (command.log). Each run takes one core,
+# so its core time is the span from the first file written there to the last.
+
+LOGS = ("run.log", "command.log")
+
+
+def run_folders(root):
+    root = pathlib.Path(root)
+    if not root.is_dir():
+        raise MeasureError(f"{root} is missing")
+    return sorted({log.parent for name in LOGS for log in root.rglob(name)})
+
+
+def span(folder):
+    times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    if not times:
+        raise MeasureError(f"{folder} holds no file")
+    return max(times) - min(times)
+
+
+def bench_of(root, folder):
+    """The bench of a run folder, with the fault that planted it where there is one."""
+    parts = folder.relative_to(root).parts
+    if "spec" not in parts:
+        raise MeasureError(f"{folder} lies under no spec folder")
+    index = parts.index("spec")
+    if index + 1 >= len(parts):
+        raise MeasureError(f"{folder} names no bench")
+    bench = parts[index + 1]
+    return f"{'/'.join(parts[:index])} {bench}".strip() if index else bench
+
+
+def tally(root):
+    """{bench: (runs, core-minutes)} over every run folder under root."""
+    root = pathlib.Path(root)
+    folders = run_folders(root)
+    if not folders:
+        raise MeasureError(f"{root} holds no run folder")
+    found = {}
+    for folder in folders:
+        bench = bench_of(root, folder)
+        runs, minutes = found.get(bench, (0, 0.0))
+        found[bench] = (runs + 1, minutes + span(folder) / 60)
+    return found
+
+
+def report(roots):
+    lines, total = [], 0.0
+    for root in roots:
+        for bench, (runs, minutes) in sorted(tally(root).items()):
+            lines.append(f"{pathlib.Path(root).name:<10} {bench:<36} {runs:>5} {minutes:>8.1f}")
+            total += minutes
+    header = f"{'config':<10} {'bench':<36} {'runs':>5} {'core-min':>8}"
+    return [header] + lines + [f"{'':<10} {'simulation in all':<36} {'':>5} {total:>8.1f}"]
+
+
+if __name__ == "__main__":
+    try:
+        print("\n".join(report(sys.argv[1:] or ["build/signoff/brurx", "build/signoff/afe"])))
+    except (MeasureError, OSError) as error:
+        sys.exit(f"run_time: {error}")

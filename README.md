@@ -22,10 +22,10 @@ SPICE.
 
 ```
  light_p ->|PD|--inp--+--[tia]--tiap--+                 +--[slicer]--q--[flop]--> dout
-                      |  (sink)       +--[la 1]--[la 2]-+     ^          ^
- light_n ->|PD|--inn--+--[tia]--tian--+                    clk_buf    clk_buf
-                      |                                       ^
-              [injector]<--[flop]<-- tx_bit      clk -->[clock buffer]
+                      |  (sink)       +--[la 1]--[la 2]-+     ^            ^
+ light_n ->|PD|--inn--+--[tia]--tian--+                   clk_sample    clk_buf
+                      |                                       ^            ^
+              [injector]<--[flop]<-- tx_bit      clk -->[clock buffer and delay]
                   ^ nbias
  iref -->[bias]---+--> sinks, LA tails, injector     [brurx_selftest] -> test_pass,
                                                                         test_errors[7:0]
