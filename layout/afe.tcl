@@ -18,7 +18,7 @@ set tia_pmos_nf     8
 set tia_pmos_cover  30
 set sink_w          2.0
 set sink_l          1.0
-set sink_nf         10
+set sink_nf         12
 set rf_w            1.0
 set rf_l            13.6
 set pair1_w         6.25

@@ -11,10 +11,10 @@ across Rf stays near 21 fF} 60 20 0 0 0.2 0.2 {}
 T {Rf of 3.6 kOhm in rppd (13.6 squares and contacts) sets Zt near 70 dBOhm
 and keeps the bandwidth on the full-overlap bound above 530 MHz at ss_cold,
 1 um wide so that its mismatch times the sink current stays near 0.4 uA} 70 220 0 0 0.2 0.2 {}
-T {common-mode sink of 50 uA, ten strings of two 2u/1u mirror units in series.
+T {common-mode sink of 60 uA, twelve strings of two 2u/1u mirror units in series.
 Its current through Rf lifts the output about 0.2 V
-so the LA stage-1 tail keeps its headroom at ss_cold.
-The strings give four times the area of five single units,
+so the LA stage-1 tail keeps its headroom at ss_cold and with low passives.
+The strings give four times the area of single units,
 which halves the current mismatch that reaches the input} 60 340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -240 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -200 -210 0 0 {name=p2 lab=out}
@@ -34,12 +34,12 @@ C {devices/lab_pin.sym} 20 40 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/rppd.sym} 100 200 1 0 {name=R1 w=1e-6 l=13.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 130 200 0 0 {name=l9 lab=out}
 C {devices/lab_pin.sym} 70 200 0 0 {name=l10 lab=in}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M3 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M3 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l11 lab=in}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l12 lab=nbias}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l13 lab=sink}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M4 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M4 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l15 lab=sink}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l16 lab=nbias}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l17 lab=vss}
