@@ -19,7 +19,9 @@ LIBERTY_PATH = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 # Liberty of each corner
 # ------------------------------------------------------------------------------
 # The kit has no slow Liberty at -40 C, so slow cold takes each requirement as
-# the larger of the slow 125 C and typical files.
+# the larger of the slow 125 C and typical files. Nor has it a fast one at
+# 125 C, which the crossings of the ranges reach, so fast hot takes the
+# largest requirement of all three files.
 
 LIBERTIES = [
     # process  vdd    temp   files
@@ -27,6 +29,8 @@ LIBERTIES = [
     ("ss",     1.08,   125,  ["slow_1p08V_125C"]),
     ("ff",     1.32,   -40,  ["fast_1p32V_m40C"]),
     ("ss",     1.08,   -40,  ["slow_1p08V_125C", "typ_1p20V_25C"]),
+    ("ff",     1.08,   125,  ["fast_1p32V_m40C", "typ_1p20V_25C", "slow_1p08V_125C"]),
+    ("ff",     1.32,   125,  ["fast_1p32V_m40C", "typ_1p20V_25C", "slow_1p08V_125C"]),
 ]
 
 VDD_TOLERANCE  = 1e-3

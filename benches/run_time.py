@@ -10,9 +10,11 @@ from benches.waveform import MeasureError
 # ------------------------------------------------------------------------------
 # Run folders
 # ------------------------------------------------------------------------------
-# signoff gives every simulation a folder of its own, which holds the log of
-# its deck (run.log) or of its command (command.log). Each run takes one core,
-# so its core time is the span from the first file written there to the last.
+# signoff gives every simulation a folder of its own under spec, which holds
+# the log of its deck (run.log) or of its command (command.log). Each run takes
+# one thread, so its core time is taken as the span from the first file
+# written there to the last. Where runs shared a core the span overstates it. A planted fault reruns its row in faults/NAME/run/spec, and the
+# run.log beside that folder is the log of the whole rerun, not a simulation.
 
 LOGS = ("run.log", "command.log")
 
@@ -21,7 +23,8 @@ def run_folders(root):
     root = pathlib.Path(root)
     if not root.is_dir():
         raise MeasureError(f"{root} is missing")
-    return sorted({log.parent for name in LOGS for log in root.rglob(name)})
+    folders = {log.parent for name in LOGS for log in root.rglob(name)}
+    return sorted(folder for folder in folders if "spec" in folder.relative_to(root).parts)
 
 
 def span(folder):
@@ -40,7 +43,8 @@ def bench_of(root, folder):
     if index + 1 >= len(parts):
         raise MeasureError(f"{folder} names no bench")
     bench = parts[index + 1]
-    return f"{'/'.join(parts[:index])} {bench}".strip() if index else bench
+    owner = [part for part in parts[:index] if part not in ("faults", "run")]
+    return f"fault {'/'.join(owner)}: {bench}" if owner else bench
 
 
 def tally(root):

@@ -13,9 +13,9 @@ brurx is one channel of a dual-rail optical receiver in IHP SG13G2 at 1.2 V.
 Two photodiodes lit by complementary beams drive a pseudo-differential pair of
 shunt-feedback inverter TIAs. Because the decision follows the difference of
 the two photocurrents, background light common to both rails cancels. A pair
-of NMOS sinks of about 50 uA draws the same current from both TIA inputs and
-lifts the TIA output common mode by about 0.2 V, so the first LA stage keeps
-its tail in saturation at 1.08 V and -40 C. A dc-coupled two-stage LA drives a
+of NMOS sinks of 60 uA draws the same current from both TIA inputs and lifts
+the TIA output common mode by about 0.2 V, so the first LA stage keeps its
+tail in saturation at 1.08 V and -40 C. A dc-coupled two-stage LA drives a
 StrongARM latch that resolves on the rising edge of the buffered clock,
 delayed by a chain of eight kit inverters. The chain slows at the slow
 corners as the front end does, so the self-test samples near the middle of
@@ -62,15 +62,16 @@ reference.
      - Operating point
    * - tia
      - inverter of 12 um / 0.13 um NMOS (4 fingers) and 36 um / 0.13 um PMOS
-       (8 fingers), rppd Rf of 4.0 kOhm at 1 um by 15.1 um, sink of ten
+       (8 fingers), rppd Rf of 3.6 kOhm at 1 um by 13.6 um, sink of twelve
        strings of two 2 um / 1 um units in series
-     - 0.39 mA in the inverter, 50 uA in the sink
+     - 0.39 mA in the inverter, 60 uA in the sink
    * - la
      - stage 1 pair 50 um / 0.35 um (8 fingers) with 850 Ohm loads, stage 2 pair
        28 um / 0.25 um with 2.7 kOhm loads
      - tails of 600 uA and 300 uA
    * - slicer
-     - StrongARM latch with an 8 um / 0.25 um input pair, NAND SR latch
+     - StrongARM latch with an 8 um / 0.25 um input pair, two buffers on
+       each latch node, NAND SR latch
      - dynamic
    * - injector
      - sink of 1.58 um / 1 um, three steering switches of 2 um / 0.13 um
@@ -223,13 +224,12 @@ Section 11.
 
 Every figure of this section comes from one run of .ci/run on a clean clone
 of the sources of this release, whose `make test` runs `signoff run
-signoff/brurx.toml`. The
-core afe is simulated from the netlist that Magic extracts from its drawn
-layout, with capacitance only, and bias, injector and slicer from their
-schematics. The minimum and maximum are taken over the four corners of
-Section 4 where the row runs at every corner, and the typical figure is
-that at tt. The source column says whether the figure comes from the
-transistors with the extracted afe, from the model or from the RTL. The
+signoff/brurx.toml`. The core afe is simulated from the netlist that Magic
+extracts from its drawn layout, with capacitance only, and bias, injector
+and slicer from their schematics. The minimum and maximum are taken over the
+four corners of Section 4 where the row runs at every corner, and the typical
+figure is that at tt. The source column says whether the figure comes from
+the transistors with the extracted afe, from the model or from the RTL. The
 table below gives the rows of the specification.
 
 .. list-table::
@@ -268,57 +268,57 @@ table below gives the rows of the specification.
      - extracted afe
      - channel_prbs
    * - supply power, 800 Mb/s, 20 uA pp, tt
-     - 
-     - 2.33
-     - 
+     -
+     - 2.35
+     -
      - mW
      - 8 max
      - extracted afe
      - channel_prbs
    * - differential transimpedance
-     - 70.22 (ff_cold)
-     - 71.04
-     - 71.73 (ss_hot)
+     - 69.29 (ff_cold)
+     - 70.09
+     - 70.74 (ss_hot)
      - dBOhm
      - 68 min
      - extracted afe
      - tia_ac
    * - -3 dB bandwidth, 100 fF per input
-     - 570 (ss_cold)
-     - 1062
-     - 1274 (ff_cold)
+     - 618 (ss_cold)
+     - 1139
+     - 1367 (ff_cold)
      - MHz
      - 500 min
      - extracted afe
      - tia_ac
    * - input noise, 1 MHz to 1.2 GHz
-     - 0.174 (tt)
-     - 0.174
-     - 0.179 (ss_hot)
+     - 0.191 (tt)
+     - 0.191
+     - 0.199 (ss_hot)
      - uA rms
      - 0.8 max
      - extracted afe, .noise
      - tia_ac
    * - TIA loop phase margin
-     - 65.1 (ss_cold)
-     - 68.7
-     - 72.9 (ff_cold)
+     - 66.3 (ss_cold)
+     - 69.0
+     - 73.0 (ff_cold)
      - deg
      - 45 min
      - extracted afe
      - tia_stb
    * - start-up after the supply ramp
-     - 52.50 (ff_cold)
-     - 61.25
-     - 76.25 (ss_hot)
+     - 56.25 (ff_cold)
+     - 66.25
+     - 81.25 (ss_hot)
      - ns
      - 100 max
      - extracted afe
      - startup
    * - input offset sigma, 30 samples, tt
-     - 
-     - 0.993
-     - 
+     -
+     - 1.314
+     -
      - uA
      - 2.5 max
      - extracted afe
@@ -327,7 +327,7 @@ table below gives the rows of the specification.
      - 1
      - 1
      - 1
-     - 
+     -
      - 1
      - extracted afe and RTL
      - selftest
@@ -340,33 +340,33 @@ table below gives the rows of the specification.
      - extracted afe and RTL
      - selftest
    * - injected test current (stretch)
-     - 14.80 (ss_cold)
-     - 16.27
+     - 14.79 (ss_cold)
+     - 16.26
      - 17.16 (ff_cold)
      - uA pp
      - 14.4 to 17.6
      - extracted afe
      - injector
    * - transimpedance on the model
-     - 70.24 (ff_cold)
-     - 71.07
-     - 71.77 (ss_hot)
+     - 69.32 (ff_cold)
+     - 70.13
+     - 70.79 (ss_hot)
      - dBOhm
      - 68 min
      - model
      - model
    * - model less the transistors
-     - 0.024 (ff_cold)
-     - 0.032
-     - 0.072 (ss_cold)
+     - 0.027 (ff_cold)
+     - 0.036
+     - 0.085 (ss_cold)
      - dB
      - -1 to 1
      - model and extracted afe
      - model
    * - PRBS7 errors at 1.25 Gb/s, 20 uA pp, tt (stretch)
-     - 
+     -
      - 0
-     - 
+     -
      - bits
      - 0
      - model
@@ -374,10 +374,12 @@ table below gives the rows of the specification.
 
 The input noise is an estimate from .noise, since ngspice has no periodic
 noise analysis, and the specification asks for it at tt and ss_hot. The
-offset is the sigma of 30 fixed-seed samples of mismatch at tt. make
-mismatch runs channel_prbs at 8 uA pp and 10 uA of background at tt over ten
-fixed seeds of mismatch, outside CI. On the extracted afe no seed had an
-error, as doc/mismatch.txt records.
+offset is the sigma of 30 fixed-seed samples of mismatch at tt. It rose from
+0.993 uA on the core before the repairs of the design failures, Sections
+1.9 and 1.10, since the shorter Rf refers the LA and inverter offsets to a
+larger current and the sinks carry more current through it. make mismatch
+runs channel_prbs at 8 uA pp and 10 uA of background at tt over ten fixed
+seeds of mismatch, outside CI, and doc/mismatch.txt records the result.
 
 The self-test logic is judged in Icarus and through the kit's OpenROAD flow,
 in the same run. The table below gives its rows.
@@ -393,19 +395,19 @@ in the same run. The table below gives its rows.
      - Run
    * - self-test logic bench failures
      - 0
-     - 
+     -
      - 0 max
      - RTL
      - logic
    * - unknown outputs after reset
      - 0
-     - 
+     -
      - 0 max
      - RTL
      - logic
    * - routing violations
      - 0
-     - 
+     -
      - 0 max
      - routed logic
      - flow
@@ -423,7 +425,11 @@ in the same run. The table below gives its rows.
      - flow
 
 The project adds rows of its own for the design targets of the plan, in the
-same run. The table below gives them.
+same run. All are on the extracted afe. The rows named full overlap set
+pre_layout = 1 on every extracted device (Section 9). The slicer is not
+drawn yet, so its schematic, which carries the full overlap already, stands
+for it. The wiring rows hold the budgets of the layout, and four of them
+are open in signoff/pending. The table below gives them.
 
 .. list-table::
    :header-rows: 1
@@ -435,55 +441,118 @@ same run. The table below gives them.
      - Unit
      - Target
      - Run
+   * - TIA -3 dB bandwidth, full overlap on every block
+     - 531 (ss_cold)
+     - 966
+     - 1147 (ff_cold)
+     - MHz
+     - 500 min
+     - tia_full_overlap
    * - LA stage-1 tail Vds - Vdsat, dark
-     - 80.6 (ss_cold)
-     - 197.6
-     - 302.2 (ff_cold)
+     - 89.8 (ss_cold)
+     - 209.4
+     - 313.7 (ff_cold)
      - mV
      - 50 min
      - la_headroom
    * - LA stage-2 tail Vds - Vdsat, dark
-     - 115.6 (ss_hot)
-     - 295.5
-     - 464.6 (ff_cold)
+     - 114.6 (ss_hot)
+     - 294.6
+     - 463.7 (ff_cold)
      - mV
      - 100 min
      - la_headroom
-   * - SR latch output settled after the edge
-     - 164 (ff_cold)
-     - 251
-     - 422 (ss_hot)
+   * - SR latch output settled after the slicer's edge, 8 uA pp
+     - 139 (ff_cold)
+     - 216
+     - 364 (ss_hot)
      - ps
      - 450 max
-     - slicer_timing
-   * - SR latch output unchanged after the edge
-     - 106 (ff_cold)
-     - 166
-     - 288 (ss_hot)
+     - channel_prbs
+   * - dout flop setup margin, 8 uA pp
+     - 0.326 (ss_hot)
+     - 0.689
+     - 0.881 (ff_cold)
+     - ns
+     - 0.2 min
+     - channel_prbs
+   * - dout flop hold margin, 8 uA pp
+     - 0.309 (ff_cold)
+     - 0.474
+     - 0.772 (ss_hot)
+     - ns
+     - 0.05 min
+     - channel_prbs
+   * - SR latch settled, full overlap on the slicer
+     - 148 (ff_cold)
+     - 229
+     - 382 (ss_hot)
      - ps
-     - 100 min
-     - slicer_timing
+     - 450 max
+     - slicer_full_overlap
+   * - dout flop setup margin, full overlap on the slicer
+     - 0.307 (ss_hot)
+     - 0.676
+     - 0.872 (ff_cold)
+     - ns
+     - 0.2 min
+     - slicer_full_overlap
    * - sample position in the injected data
-     - 0.336 (ff_cold)
-     - 0.387
-     - 0.461 (ss_hot)
+     - 0.320 (ff_cold)
+     - 0.368
+     - 0.432 (ss_hot)
      - UI
      - 0.3 min
      - selftest
    * - LA zero crossing to the next sampling edge
-     - 0.446 (ss_cold)
-     - 0.543
-     - 0.597 (ss_hot)
+     - 0.496 (ss_cold)
+     - 0.564
+     - 0.626 (ss_hot)
      - UI
      - 0.1 min
      - channel_prbs
    * - sampling edge to the next LA zero crossing
-     - 0.401 (ss_hot)
-     - 0.456
-     - 0.516 (ss_cold)
+     - 0.374 (ss_hot)
+     - 0.435
+     - 0.481 (ss_cold)
      - UI
      - 0.1 min
      - channel_prbs
+   * - wiring of inp, extracted
+     -
+     - 13.56
+     -
+     - fF
+     - 8 max, open
+     - wiring
+   * - wiring of inn, extracted
+     -
+     - 15.32
+     -
+     - fF
+     - 8 max, open
+     - wiring
+   * - wiring of tiap, extracted
+     -
+     - 9.85
+     -
+     - fF
+     - 10 max
+     - wiring
+   * - wiring of tian, extracted
+     -
+     - 10.27
+     -
+     - fF
+     - 10 max, open
+     - wiring
+   * - coupling from inp to inn, extracted
+     -
+     - 1.32
+     -
+     - fF
+     - 1 max, open
+     - wiring
 
 6 Timing
 ========
@@ -513,10 +582,10 @@ own clock buffer, slicer and flops.
      - 52
      - ps
    * - clk to the slicer's clock, median
-     - 317
-     - 495
-     - 497
-     - 216
+     - 321
+     - 502
+     - 503
+     - 218
      - ps
    * - clk to the injected data, median
      - 229
@@ -537,9 +606,15 @@ own clock buffer, slicer and flops.
      - 171
      - ps
 
-channel_prbs measures the dout flop's margins against the kit's setup of
-0.191 ns and hold of 0.0855 ns. In the same run the least setup margin is
-0.315 ns at ss_hot and the least hold margin is 0.213 ns at ff_cold.
+channel_prbs measures the dout flop's setup and hold margins from the
+buffered clock, against the requirement of the kit's Liberty of the corner
+at the slews that q and the clock have at each edge. ss_cold has no Liberty
+of its own and takes the larger of the slow and typical requirements. In the
+same run at 8 uA pp the least setup margin is 0.326 ns at ss_hot, against a
+setup of 0.195 ns at a q slew of 37.8 ps, and the least hold margin is
+0.309 ns at ff_cold. At ff_cold the slews of q and of the clock lie just
+below the first entry of the fast Liberty's tables, so the tables are
+extended there, as the notes of those runs say.
 
 7 Test mode
 ===========
@@ -612,8 +687,10 @@ through port-level AC, DC and noise runs, with afe extracted from its layout.
 Each rail's admittance is read with the other rail in antiphase (design
 failures, Section 6.1), and no device is probed by name. The table below
 gives the parameters of each corner from the run that the results of
-Section 5 come from. The defaults of brurx_model are the tt column, and
-its delays are the tt figures of Section 6.
+Section 5 come from. The extracted afe is simulated as extracted, with
+pre_layout = 0, so the model follows tia_ac and not the full-overlap bound of
+Section 9. The defaults of brurx_model are the tt column, and its delays are
+the tt figures of Section 6.
 
 .. list-table::
    :header-rows: 1
@@ -625,121 +702,121 @@ its delays are the tt figures of Section 6.
      - ff_cold
      - Unit
    * - Rf, rail p
-     - 3949.5
-     - 4418.4
-     - 4300.9
-     - 3532.5
+     - 3564.1
+     - 3985.8
+     - 3881.1
+     - 3189.0
      - Ohm
    * - Rf, rail n
-     - 3949.5
-     - 4418.4
-     - 4300.9
-     - 3532.5
+     - 3564.1
+     - 3985.8
+     - 3881.1
+     - 3189.0
      - Ohm
    * - gm, rail p
-     - 6.742
-     - 3.644
-     - 1.812
-     - 12.205
+     - 6.724
+     - 3.640
+     - 1.865
+     - 12.177
      - mS
    * - gm, rail n
-     - 6.742
-     - 3.644
-     - 1.812
-     - 12.205
+     - 6.724
+     - 3.640
+     - 1.865
+     - 12.177
      - mS
    * - go, rail p
-     - 423.9
-     - 250.7
-     - 98.0
-     - 749.1
+     - 431.2
+     - 257.9
+     - 104.1
+     - 759.7
      - uS
    * - go, rail n
-     - 423.9
-     - 250.7
-     - 98.0
-     - 749.1
+     - 431.2
+     - 257.9
+     - 104.1
+     - 759.7
      - uS
    * - Ci, rail p, with the diode
-     - 169.8
-     - 176.8
-     - 169.4
+     - 170.2
+     - 177.7
+     - 170.3
      - 163.5
      - fF
    * - Ci, rail n, with the diode
-     - 169.2
-     - 176.2
-     - 168.8
-     - 162.9
+     - 172.1
+     - 179.6
+     - 172.2
+     - 165.4
      - fF
    * - Cf, rail p
-     - 19.23
-     - 18.60
-     - 18.93
-     - 19.94
+     - 18.69
+     - 18.06
+     - 18.37
+     - 19.39
      - fF
    * - Cf, rail n
-     - 19.31
-     - 18.68
-     - 19.01
-     - 20.02
+     - 18.51
+     - 17.88
+     - 18.19
+     - 19.21
      - fF
    * - Co, rail p
-     - 227.6
-     - 213.4
-     - 242.0
-     - 243.6
+     - 213.3
+     - 199.4
+     - 227.1
+     - 229.0
      - fF
    * - Co, rail n
-     - 227.2
-     - 212.8
-     - 241.7
-     - 243.3
+     - 214.1
+     - 200.1
+     - 227.9
+     - 229.8
      - fF
    * - LA_GAIN
-     - 11.81
-     - 8.49
-     - 17.30
-     - 14.62
-     - V/V
+     - 11.82
+     - 8.51
+     - 17.32
+     - 14.63
+     -
    * - LA_BANDWIDTH
-     - 965.3
-     - 933.0
-     - 817.1
-     - 1003.4
+     - 964.9
+     - 929.5
+     - 813.6
+     - 1005.7
      - MHz
    * - LA_LIMIT
-     - 0.778
+     - 0.777
      - 0.759
      - 0.796
      - 0.762
      - V
    * - NOISE_CURRENT
-     - 0.1737
-     - 0.1791
-     - 0.1348
-     - 0.1609
+     - 0.1907
+     - 0.1988
+     - 0.1519
+     - 0.1755
      - uA rms
    * - INJECTOR_CURRENT
-     - 16.27
+     - 16.26
      - 15.60
-     - 14.80
+     - 14.79
      - 17.16
      - uA pp
    * - TIA pole of the model, mean of the rails
-     - 930
-     - 684
-     - 476
-     - 1176
+     - 1015
+     - 738
+     - 516
+     - 1296
      - MHz
    * - transistor -3 dB frequency
-     - 1061
-     - 808
-     - 570
-     - 1273
+     - 1139
+     - 866
+     - 617
+     - 1366
      - MHz
 
-The model's pole lies 8 % to 17 % below the transistors' -3 dB frequency,
+The model's pole lies 5 % to 16 % below the transistors' -3 dB frequency,
 because the lumped output capacitance holds the Miller capacitance of the
 LA input (design failures, Section 6.3). Eyes and error counts from the
 model are therefore pessimistic.
@@ -763,22 +840,22 @@ copied from the transistor figure. The table below gives both at each corner.
      - ff_cold
      - Unit
    * - model transimpedance, model.zt_db
-     - 71.068
-     - 71.769
-     - 71.019
-     - 70.240
+     - 70.128
+     - 70.795
+     - 70.014
+     - 69.320
      - dBOhm
    * - transistor transimpedance
-     - 71.036
-     - 71.725
-     - 70.947
-     - 70.216
+     - 70.092
+     - 70.743
+     - 69.929
+     - 69.293
      - dBOhm
    * - model less transistors, model.zt_diff_db
-     - 0.032
-     - 0.044
-     - 0.072
-     - 0.024
+     - 0.036
+     - 0.052
+     - 0.085
+     - 0.027
      - dB
    * - PRBS7 errors at 1.25 Gb/s, 20 uA pp
      - 0
@@ -804,14 +881,14 @@ CLOCK_TO_OUTPUT and CLOCK_TO_TEST from the table of Section 6 (the slicer's
 clock, the dout delay and the injected data). STEP is the time step
 of the model, 5 ps by default, and a step of 25 ps still resolves the poles
 at 800 Mb/s. NOISE_SEED sets the noise draws, and OFFSET_CURRENT an offset
-for a given die, with a sigma of 0.99 uA from Section 5. The example below
+for a given die, with a sigma of 1.31 uA from Section 5. The example below
 shows an instance at ss_cold with the LA parameters of that corner.
 
 .. code-block:: systemverilog
 
     brurx_model #(
-        .LA_GAIN        (17.30),
-        .LA_BANDWIDTH   (817.1e6),
+        .LA_GAIN        (17.32),
+        .LA_BANDWIDTH   (813.6e6),
         .OFFSET_CURRENT (1.0e-6),
         .NOISE_SEED     (7)
     ) channel (
@@ -833,10 +910,12 @@ bench of the logic alone.
 -------------------------
 
 make long-prbs runs the model bench at every corner and then 10^6 bits of
-PRBS7 at 800 Mb/s on brurx_model, at 8 uA and 20 uA pp with 10 uA of
-background, the noise of each corner and a stated offset of 3.0 uA, about
-three sigma of the extracted offset. doc/long_prbs.txt records the runs. The
-table below gives their errors.
+PRBS7 at 800 Mb/s on brurx_model, at 8 uA and 20 uA pp of differential
+current with 10 uA of background on each rail, the noise of each corner and
+a stated offset of 3.0 uA, about 2.3 sigma of the extracted offset. Each
+rail carries ibg + (ipp/2) b, as in every transistor bench.
+doc/long_prbs.txt records the runs on the core of this release. The table
+below gives their errors.
 
 .. list-table::
    :header-rows: 1
@@ -845,17 +924,24 @@ table below gives their errors.
      - 8 uA pp
      - 20 uA pp
    * - tt
-     - 0 errors in 999980 bits
+     - 1 error in 999980 bits
      - 0 errors in 999980 bits
    * - ss_hot
-     - 0 errors in 999980 bits
+     - 52 errors in 999980 bits
      - 0 errors in 999980 bits
    * - ss_cold
-     - 0 errors in 999980 bits
+     - 257 errors in 999980 bits
      - 0 errors in 999980 bits
    * - ff_cold
      - 0 errors in 999980 bits
      - 0 errors in 999980 bits
+
+At 8 uA pp the decision sees 4 uA either way, and the offset of 3.0 uA,
+which favours ones, leaves 1 uA for the zeros. A count over the records of
+these runs finds every error on a zero right after a one, which the model's
+TIA pole, 5 % to 16 % slower than the transistors' (Section 8.1), has not
+let settle. They are recorded as
+they are. The transistor rows at 8 uA pp, without an offset, have no error.
 
 make bathtub runs 10^5 bits at each point, with the same noise and offset,
 against the differential photocurrent at the nominal sampling instant and
@@ -887,47 +973,112 @@ and the range of phases with no error around the nominal instant.
 
 The core afe, both TIAs and the LA, is drawn by layout/afe.tcl with Magic's
 generators for the kit's own devices, and make layout writes
-build/layout/afe.gds. The floorplan is mirrored about a vertical axis that
-carries nbias on Metal3. The TIA inverters of both rails share one NMOS row
-and one PMOS row in common centroid, the sinks of both rails alternate in two
-rows, and the two feedback resistors lie side by side between dummy strips.
-The LA stage-1 pair is drawn in common centroid between its tail and its
-loads, and stage 2 is mirrored about the axis. The picture below is rendered
-from the built GDS by make layout-png.
+build/layout/afe.gds. The floorplan is mirrored about a vertical axis. From
+the bottom, three LA tail rows and two sink rows share the nbias line, which
+runs on the axis in Metal5 and stops between the sink rows. Above them come
+the feedback resistors, side by side between dummy strips, the PMOS and NMOS
+rows of the TIA inverters, the two LA pairs and their loads. The TIA NMOS,
+the TIA PMOS and the LA stage-1 pair are each one device on one continuous
+diffusion, in pairs of fingers A B B A with shared source strips and one
+dummy finger at each end. The two fingers of a pair share a drain strip and
+one gate head. The sink strings of both rails alternate in two rows, three
+groups of each rail in each row, so both sinks share one centroid. The
+picture below is rendered from the built GDS by make layout-png.
 
 .. image:: afe_layout.png
 
-The core measures 43.5 um by 69.2 um (3010.6 um2, afe.area_um2 of
+The core measures 43.5 um by 75.2 um (3269.5 um2, afe.area_um2 of
 `signoff run signoff/afe.toml`). It passes the kit's KLayout DRC deck and
-matches its schematic in LVS. Every bench of the channel simulates the netlist
-that Magic extracts from it, with capacitance only. The table below gives the
-extracted capacitance of the TIA nodes, each to ground and to every other
-net, from the wiring bench, beside the estimates of the schematic that it
-replaces.
+matches its schematic in LVS. Every bench of the channel simulates the
+netlist that Magic extracts from it, with capacitance only.
+
+The table below gives the fingers of each rail that sit at a diffusion end,
+as the wiring bench counts them from the extracted strip areas and
+perimeters, beside those of the core before it was redrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Rail p at an end
+     - Rail n at an end
+     - Dummies
+     - Before
+   * - TIA NMOS
+     - 0 of 4
+     - 0 of 4
+     - 2
+     - 4 of 4 and 2 of 4
+   * - TIA PMOS
+     - 0 of 8
+     - 0 of 8
+     - 2
+     - 4 of 8 and 2 of 8
+   * - LA stage-1 pair
+     - 0 of 8
+     - 0 of 8
+     - 2
+     - 4 of 8 and 2 of 8
+
+The table below gives the extracted wiring capacitance of the TIA nodes, each
+to ground and to every other net, from the wiring bench, against the budgets
+of the layout that the wiring rows hold. Four of the five miss their budget
+and stand in signoff/pending, and the design failures give the attempts in
+Section 5.7.
 
 .. list-table::
    :header-rows: 1
 
    * - Node
      - Extracted
-     - Estimate
+     - Budget
    * - inp, inn
-     - 18.08 fF, 17.56 fF
-     - 3 fF
+     - 13.56 fF, 15.32 fF
+     - 8 fF
    * - tiap, tian
-     - 21.89 fF, 20.83 fF
-     - 5 fF
+     - 9.85 fF, 10.27 fF
+     - 10 fF
+   * - inp to inn
+     - 1.32 fF
+     - 1 fF
    * - inp to nbias, inn to nbias
-     - 3.19 fF, 3.21 fF
+     - 2.35 fF, 2.18 fF
      -
    * - inp or inn to an LA output
      - 0 fF
      -
 
-The extracted devices carry pre_layout = 0, which drops part of the overlap
-capacitance that the schematic models. The tia_ac run at ss_cold gives
-570.3 MHz on the extracted core and 623.0 MHz on the schematic with no wire
-loads, so the wiring costs more bandwidth than the comparison alone shows.
+The extracted devices carry pre_layout = 0, which in the kit's models
+shortens the overlap length by about 30 % on the assumption that the
+extractor adds the gate-to-contact fringe. Magic's capacitance extraction
+does not add it, so the TIA bandwidth is given on two bounds. tia_ac
+simulates the extracted netlist as it is, and tia_full_overlap the same
+netlist with pre_layout = 1, the kit's default that the schematics already
+simulate, on all four blocks with the channel's wire loads between them.
+The second is the conservative bound, and its row holds 500 MHz at every
+corner. The table below gives both from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bound
+     - Device model
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - tia_ac
+     - pre_layout = 0, as extracted
+     - 1139 MHz
+     - 866 MHz
+     - 618 MHz
+     - 1367 MHz
+   * - tia_full_overlap
+     - pre_layout = 1, full overlap
+     - 966 MHz
+     - 744 MHz
+     - 531 MHz
+     - 1147 MHz
 
 10 Curves
 =========
@@ -1071,7 +1222,25 @@ there against 68 dBOhm. No crossing is kept as a row of its own.
 12 Open items
 =============
 
-signoff/pending, which CI prints, holds no row. Every row of the
-specification is met, and every part is built. The start-up budget of 30 ns
-of the plan is not met, as the design failures record in Section 1.6, and
-the 100 ns row is.
+signoff/pending, which CI prints, holds the rows and parts below. Every row
+of the specification is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - wiring_inp, wiring_inn, wiring_tian, wiring_inputs
+     - project rows on the extracted wiring of the TIA nodes, 13.56 fF,
+       15.32 fF, 10.27 fF and 1.32 fF against 8 fF, 8 fF, 10 fF and 1 fF,
+       with the attempts in the design failures, Section 5.7
+   * - slicer, injector and bias layouts
+     - not drawn yet, each to come with its configuration, locked row and
+       LEF
+   * - LEF of afe
+     - not written yet, to come with those of the other blocks
+
+The start-up budget of 30 ns of the plan is not met, as the design failures
+record in Section 1.6, and the 100 ns row is. The offset of 1.314 uA sigma
+is just over its budget of 1.3 uA (design failures, Section 1.10), within
+the 2.5 uA limit.

@@ -106,8 +106,9 @@ covers it. The last column says plainly whether that test exists yet.
      - The CI log prints the run time of all benches together. It was 500 s
        on 8 cores on the schematic, 1378 s in the make test run of the
        channel on the extracted afe, and 1183 s with the model bench in the
-       .ci/run of a clean clone, which took about 20.5 minutes in all. Each
-       bench's own run time is not printed yet.
+       .ci/run of a clean clone, which took about 20.5 minutes in all.
+       .ci/run now prints the core-minutes of the whole test and of each
+       bench (finding 24).
 
 2 Findings on the drawn core and the model
 ==========================================
@@ -301,7 +302,10 @@ test exists yet.
        them. Rf is 13.6 um long in place of 15.1 um, and the core is redrawn
        with shorter input and output runs and the gate tracks of the two
        rails apart.
-     - FINDING19_TEST
+     - Row tia_bw_full_overlap (bench tia_full_overlap, all four blocks as
+       cells, the channel's wire loads between them) at every corner
+       exists, and reads 531.4 MHz at ss_cold. The wiring rows of finding 23
+       bound the wiring of the TIA nodes.
    * - 20
      - Each finger group of the common-centroid rows was a device of its own,
        so the fingers of the two rails sat at diffusion edges in unequal
@@ -311,7 +315,9 @@ test exists yet.
      - serious
      - Each common-centroid row lies on one continuous diffusion with shared
        source strips and a dummy finger at each end of the same diffusion.
-     - FINDING20_TEST
+     - The wiring bench counts the fingers of each rail at a diffusion end
+       from the extracted strip areas, and the datasheet gives them in
+       Section 9. This exists. No simulation shows the stress itself.
    * - 21
      - The model bench swung each rail by IPP/2 in antiphase, so the
        difference swung by 2 IPP peak to peak against ipp in the transistor
@@ -320,7 +326,9 @@ test exists yet.
      - serious
      - One definition of the stimulus, I = ibg + (ipp/2) b on rail p and its
        complement on rail n, in the model bench as in every deck.
-     - FINDING21_TEST
+     - A unit test runs the model bench in Icarus and fails at twice, half
+       or swapped currents, and every model run checks the light it drove.
+       make long-prbs and make bathtub were rerun. They exist.
    * - 22
      - slicer_still measured the SR latch output from the slicer's clock,
        but the dout flop samples on the buffered clock, 164 to 389 ps
@@ -338,7 +346,9 @@ test exists yet.
      - moderate
      - Project rows on the extracted capacitance of the TIA nodes, with the
        layout's budgets as limits.
-     - FINDING23_TEST
+     - Project rows wiring_inp, wiring_inn, wiring_tiap, wiring_tian and
+       wiring_inputs exist. tiap meets its budget, and the other four stand
+       in signoff/pending with their best figures.
    * - 24
      - channel_prbs took 15 to 17 minutes a run on the extracted afe with a
        2 ps step, and CI took 39 minutes on 8 cores.
@@ -346,7 +356,10 @@ test exists yet.
      - channel_prbs runs with a 10 ps step, fitted to the 50 ps edges of
        the clock and the light. slicer_timing is gone, since channel_prbs
        at 8 uA pp gives its figures. The configurations run side by side.
-     - FINDING24_TEST
+     - make time-step records the channel's figures at 2, 5 and 10 ps, and
+       .ci/run prints the core-minutes of the whole test and of each bench.
+       They exist. The .ci/run of a clean clone used 86.2 core-minutes and
+       took about 16 minutes on 8 cores.
 
 5 Findings on the plan for the rest of the channel
 ==================================================
@@ -395,7 +408,11 @@ gives each finding in the same form.
        margin on the full-overlap bound of the slicer, on a short slicer
        bench, with the SR latch and its buffers sized for margin there.
        slicer_still gives way to the flop's hold row.
-     - FINDING27_TEST
+     - Project rows slicer_settle_full_overlap (450 ps) and
+       slicer_setup_full_overlap (0.2 ns) on the short bench
+       slicer_full_overlap at every corner exist. The slicer is not drawn
+       yet, so they run on its schematic, which carries the full overlap
+       already.
    * - 28
      - afe.toml's deck loads afe with the schematics of the other blocks,
        which lose their wire loads once drawn, and brurx_rx carried no

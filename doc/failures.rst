@@ -131,6 +131,67 @@ ss_cold), and the tia_ac run at ss_cold fell from 637 MHz to 623 MHz. The
 inverters keep 0.80 uA against their 0.7 uA budget, since larger devices put
 more capacitance across Rf.
 
+1.9 Bandwidth on the full-overlap bound
+--------------------------------------
+
+The extracted devices carry pre_layout = 0, which in the kit's models
+shortens the overlap length by about 30 %, on the assumption that the
+extractor adds the gate-to-contact fringe. Magic's capacitance extraction
+does not add it. The tia_full_overlap bench sets pre_layout back to 1 on
+every extracted device, and on the landed core, with the channel's 3 fF wire
+loads on each input, it read 489.6 MHz at ss_cold against 566.4 MHz in
+tia_ac. Copies of its deck with the extracted netlist edited gave the
+figures below at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the landed core
+     - ss_cold
+     - ss_hot
+   * - none
+     - 489.6 MHz
+     - 692.4 MHz
+   * - TIA node wiring scaled to its budget
+     - 513.1 MHz
+     - 721.9 MHz
+   * - Rf at 0.9 of its length
+     - 513.7 MHz
+     - 735.7 MHz
+   * - both
+     - 538.6 MHz
+     - 767.3 MHz
+   * - wiring at its budget, drain-side sink units at half width
+     - 515.4 MHz
+     - 748.2 MHz
+
+Layout alone does not reach the 530 MHz target, and the drain-side sink unit
+buys little. Rf is now 13.6 um in place of 15.1 um, which costs 0.9 dB of
+transimpedance (69.3 dBOhm at ff_cold in the tia_ac run of the redrawn core)
+and a little noise. With the core redrawn (Section 5.7) the bound reads
+532.6 MHz at ss_cold and 760.0 MHz at ss_hot, and 531.4 MHz and 744.4 MHz
+with the twelve sink strings of Section 1.10.
+
+1.10 Stage-1 headroom with low passives
+---------------------------------------
+
+The shorter Rf lifts the TIA output less, and the la_headroom run at ss_cold
+read 64.5 mV of stage-1 tail headroom, inside the 50 mV target. At the
+crossings of the ranges with low passives it read 39.3 mV at ss_low_cold and
+45.7 mV at ss_low_hot. Each sink now has twelve strings in place of ten
+(60 uA), which restores the lift: la_headroom read 89.8 mV at ss_cold,
+59.5 mV at ss_low_cold and 68.6 mV at ss_low_hot. Six groups of strings
+for each rail fill both sink rows with three of each rail, so the two rails'
+sinks now share one centroid. The cost is about 4 % more input noise and
+0.02 mW. Stage 2 keeps 114.6 mV at ss_hot.
+
+The offset run of the sign-off then read 1.314 uA of sigma at tt, against
+0.993 uA before the changes of Sections 1.9 and 1.10 and the budget of
+1.3 uA, within the 2.5 uA limit. The shorter Rf refers the inverter and LA
+offsets to a larger current, the Rf mismatch now multiplies 60 uA, and the
+thirty fixed draws fall on other devices once the sinks hold more of them.
+The breakdown by device group of Section 1.8 was not rerun.
+
 2 Decision and test current
 ===========================
 
@@ -227,9 +288,10 @@ of copies of the bench deck, doubled loads, at ss_hot and ff_cold.
      - 157.2 ps, 0.328 ns
 
 Wider SR latch NMOS loaded set_n and slowed the rise of q. With the kept
-sizes and the schematic's own wire loads the bench reads SLICER_FULL_RESULT.
+sizes and the schematic's own wire loads the slicer_full_overlap run of the
+sign-off reads 381.9 ps and 0.307 ns of setup margin at ss_hot.
 The input pair, the latch and the reset switches are unchanged, so the load
-on the LA and the slicer's offset stay as they were.
+on the LA is too. The slicer's own offset was not measured again.
 
 3 Self-test logic
 =================
@@ -441,6 +503,82 @@ removed, against 623.01 MHz on the schematic. Single strings in the order
 A B A B read 22.36 fF on inp and 557.44 MHz, so each group keeps two strings
 on one input strip.
 
+5.7 Continuous diffusions and wiring budgets
+--------------------------------------------
+
+Each finger group of the common-centroid rows was a device of its own, so
+the fingers of the two rails sat at diffusion edges in unequal numbers (TIA
+NMOS 4 of 4 for inp against 2 of 4 for inn). The TIA NMOS, the TIA PMOS and
+the LA stage-1 pair are now each one generator call on one continuous
+diffusion, A B B A with shared source strips and one dummy finger at each
+end. The gate pads that broke M1.b in Section 5.1 are avoided by one joined
+poly head over the drain strip that the two fingers of a pair share. The
+floorplan was turned over, so the LA pairs sit right above the TIA rows and
+the tails and sinks lie below them, with nbias and the tail lines on Metal5.
+
+The wiring budgets are 8 fF on each TIA input, 10 fF on each output and 1 fF
+between the inputs. The attempts below were each checked by the wiring bench
+and the tia_full_overlap run at ss_cold of signoff sim on the rebuilt core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - inp, inn
+     - tiap, tian
+     - inp to inn
+   * - landed core
+     - 18.08 fF, 17.56 fF
+     - 21.89 fF, 20.83 fF
+     - 3.85 fF
+   * - continuous rows, gates of the two rails on opposite sides, LA above
+       the TIA
+     - 17.81 fF, 20.51 fF
+     - 16.74 fF, 15.44 fF
+     -
+   * - sink tracks 1.1 um from the diffusion, straps 1.2 um from the inn
+       tracks
+     - 15.79 fF, 18.02 fF
+     - 16.6 fF, 15.56 fF
+     -
+   * - contacts on 60 % of each strip
+     - 15.22 fF
+     - 12.82 fF, 11.69 fF
+     -
+   * - sink inputs split over Metal3 and Metal4, nbias and inner nodes on
+       Metal5
+     - 12.63 fF, 15.04 fF
+     - 11.5 fF, 10.32 fF
+     - 1.03 fF
+   * - contacts on 30 % of the PMOS and pair strips, pair row moved, output
+       verticals on Metal4
+     - 12.55 fF, 14.27 fF
+     - 9.85 fF, 10.27 fF
+     - 1.02 fF
+   * - twelve sink strings (Section 1.10), kept
+     - 13.56 fF, 15.32 fF
+     - 9.85 fF, 10.27 fF
+     - 1.32 fF
+
+The input wiring is set by length. The sink input tracks run across both
+sink rows, about 48 um for each input, because the alternating groups spread
+each rail over the whole row, and another 22 to 27 um climb past Rf to the
+TIA. inn reads more than inp, since its gate heads take two outer tracks and
+a vertical between them. About 0.5 fF of the coupling between the inputs
+comes from the gates at the A B boundaries of each TIA row, which every
+A B B A order has. Three project rows miss their budgets (inp, inn and the
+coupling between them) and tian misses by 0.27 fF, and they stand in
+signoff/pending. Sink rows on one diffusion with all gates joined by the
+generator failed LVS, since a dummy with its gate on nbias and its drain and
+source on vss is not dropped, so the rows keep their own gate heads and tie
+the dummies to vss.
+
+The two rails' fingers at a diffusion end are counted by the wiring bench
+from the extracted strip areas and perimeters. The perimeter of a strip less
+twice its length is one finger width where the strip is shared and two where
+it ends the diffusion. Every active finger of the three rows now sits
+between two others.
+
 6 Channel model
 ===============
 
@@ -481,7 +619,10 @@ output capacitance, read at 50 MHz, holds the Miller capacitance of the LA's
 first stage, which falls above the LA's own band. The single pole that the
 architecture gives is kept, since it errs on the slow side. The model's eye
 is then narrower than the channel's, and its long runs and bathtub are
-pessimistic. No limit bears on the pole.
+pessimistic. No limit bears on the pole. On the core redrawn in Section 5.7
+the model bench of the sign-off reads 1015 MHz, 738 MHz, 516 MHz and
+1296 MHz against 1139 MHz, 866 MHz, 617 MHz and 1367 MHz for the
+transistors, 5 % to 16 % below them.
 
 6.4 Model bench at twice its current
 ------------------------------------
@@ -498,4 +639,30 @@ make bathtub on the repaired bench show errors at 8 uA pp, recorded in
 Section 8.4 of the datasheet. The offset takes 3 uA of the 4 uA of signal
 that 8 uA pp gives at the decision, and every error is the first zero after
 one or more ones, which the model's slow TIA pole has not let settle.
+
+7 Run time
+==========
+
+7.1 Time step of the channel bench
+----------------------------------
+
+channel_prbs took 15 to 17 minutes a run on the extracted afe with a 2 ps
+step, and the CI of the landed core used about 290 core-minutes. ngspice
+takes the smaller of TSTEP and a fiftieth of the run as its largest step, so
+TSTEP bounds the step count. At tt on the landed core, with 20 uA pp, the
+same run took 7.6 minutes at 2 ps, 3.9 minutes at 5 ps and 2.9 minutes at
+10 ps on an otherwise idle machine. Against 2 ps, 10 ps moved the setup
+margin by 4.9 ps, the hold margin by 3.0 ps, the sampling windows by 3.3 ps
+and the power by 0.02 %, and the error count not at all. The bench now runs
+at 10 ps, fitted to the 50 ps edges of the clock and the light, and make
+time-step keeps that record on the present core in doc/time_step.txt.
+
+7.2 Benches that ran the same simulation
+----------------------------------------
+
+slicer_timing ran the whole channel at 8 uA pp at every corner only to read
+the SR latch output, which channel_prbs can read in the same run. The bench
+is gone, and channel_prbs at 8 uA pp and 10 uA background, which the
+retiming rows ask for at every corner, prints the settling of the SR latch
+as well. The two configurations now run side by side.
 

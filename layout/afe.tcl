@@ -20,7 +20,7 @@ set sink_w          2.0
 set sink_l          1.0
 set sink_nf         12
 set rf_w            1.0
-set rf_l            13.6
+set rf_l            14.0
 set pair1_w         6.25
 set pair1_l         0.35
 set pair1_nf        8

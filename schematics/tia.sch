@@ -8,9 +8,9 @@ T {tia.sch  shunt-feedback inverter TIA with common-mode sink} -220 -320 0 0 0.4
 T {three times the NMOS width centres the trip point, unskewed} 60 -140 0 0 0.2 0.2 {}
 T {about 0.4 mA at tt, small so that the Cgd
 across Rf stays near 21 fF} 60 20 0 0 0.2 0.2 {}
-T {Rf of 3.6 kOhm in rppd (13.6 squares and contacts) sets Zt near 70 dBOhm
-and keeps the bandwidth on the full-overlap bound above 530 MHz at ss_cold,
-1 um wide so that its mismatch times the sink current stays near 0.4 uA} 70 220 0 0 0.2 0.2 {}
+T {Rf of 3.7 kOhm in rppd (14 squares and contacts) keeps Zt above 68 dBOhm
+with slow devices and low passives, and the bandwidth on the full-overlap
+bound near 525 MHz at ss_cold, 1 um wide for its mismatch} 70 220 0 0 0.2 0.2 {}
 T {common-mode sink of 60 uA, twelve strings of two 2u/1u mirror units in series.
 Its current through Rf lifts the output about 0.2 V
 so the LA stage-1 tail keeps its headroom at ss_cold and with low passives.
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 10 0 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 40 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 40 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 200 1 0 {name=R1 w=1e-6 l=13.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 200 1 0 {name=R1 w=1e-6 l=14.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 130 200 0 0 {name=l9 lab=out}
 C {devices/lab_pin.sym} 70 200 0 0 {name=l10 lab=in}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M3 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -262,7 +262,9 @@ class Corners(unittest.TestCase):
     def test_files_of_each_corner(self):
         cases = [({"process": "tt", "vdd": 1.2, "temp": 27}, ["typ_1p20V_25C"]),
                  ({"process": "ff", "vdd": 1.32, "temp": -40}, ["fast_1p32V_m40C"]),
-                 ({"process": "ss", "vdd": 1.08, "temp": -40}, ["slow_1p08V_125C", "typ_1p20V_25C"])]
+                 ({"process": "ss", "vdd": 1.08, "temp": -40}, ["slow_1p08V_125C", "typ_1p20V_25C"]),
+                 ({"process": "ff", "vdd": 1.08, "temp": 125},
+                  ["fast_1p32V_m40C", "typ_1p20V_25C", "slow_1p08V_125C"])]
         for corner, names in cases:
             files = retiming.liberty_files(corner, "/lib")
             self.assertEqual([path.name for path in files], [f"sg13g2_stdcell_{name}.lib" for name in names])
@@ -278,7 +280,7 @@ class Corners(unittest.TestCase):
             self.assertAlmostEqual(result["hold_margin_ns"], 0.75 - 0.005 - 0.05, delta=0.002)
 
     def test_corner_without_a_rule_fails(self):
-        for corner in ({"process": "ff", "vdd": 1.08, "temp": 125}, {"process": "tt", "vdd": 1.32, "temp": 27},
+        for corner in ({"process": "ff", "vdd": 1.2, "temp": 27}, {"process": "tt", "vdd": 1.32, "temp": 27},
                        {"process": "sf", "vdd": 1.2, "temp": 27}):
             with self.assertRaises(MeasureError):
                 retiming.liberty_files(corner, "/lib")

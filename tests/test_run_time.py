@@ -14,7 +14,7 @@ from benches.waveform import MeasureError
 def run(root, path, seconds, log="run.log"):
     """A run folder whose files were written seconds apart."""
     folder = pathlib.Path(root, *path.split("/"))
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     first, last = folder / "run.sp", folder / log
     first.write_text("* deck\n")
     last.write_text("done\n")
@@ -37,10 +37,12 @@ class Tally(unittest.TestCase):
     def test_command_bench_and_fault_run(self):
         with tempfile.TemporaryDirectory() as root:
             run(root, "spec/model/tt", 120, log="command.log")
-            run(root, "faults/sink_off/spec/la_headroom/ss_cold", 30, log="command.log")
+            run(root, "faults/sink_off/run/spec/la_headroom/ss_cold", 30, log="command.log")
+            run(root, "faults/sink_off", 600)
             found = run_time.tally(root)
             self.assertAlmostEqual(found["model"][1], 2.0, places=6)
-            self.assertAlmostEqual(found["faults/sink_off la_headroom"][1], 0.5, places=6)
+            self.assertAlmostEqual(found["fault sink_off: la_headroom"][1], 0.5, places=6)
+            self.assertEqual(len(found), 2)
 
     def test_report_totals_both_orders(self):
         for order in ((60, 240), (240, 60)):
@@ -60,7 +62,7 @@ class Tally(unittest.TestCase):
             with self.assertRaises(MeasureError):
                 run_time.tally(root)
 
-    def test_run_outside_spec_fails(self):
+    def test_logs_outside_spec_alone_fail(self):
         with tempfile.TemporaryDirectory() as root:
             run(root, "cells/afe", 10)
             with self.assertRaises(MeasureError):
