@@ -62,7 +62,7 @@ reference.
      - Operating point
    * - tia
      - inverter of 12 um / 0.13 um NMOS (4 fingers) and 36 um / 0.13 um PMOS
-       (8 fingers), rppd Rf of 3.6 kOhm at 1 um by 13.6 um, sink of twelve
+       (8 fingers), rppd Rf of 3.7 kOhm at 1 um by 14.0 um, sink of twelve
        strings of two 2 um / 1 um units in series
      - 0.39 mA in the inverter, 60 uA in the sink
    * - la
@@ -223,8 +223,9 @@ Section 11.
 ============================
 
 Every figure of this section comes from one run of .ci/run on a clean clone
-of the sources of this release, whose `make test` runs `signoff run
-signoff/brurx.toml`. The core afe is simulated from the netlist that Magic
+of commit 9e57781, whose `make test` runs `signoff run signoff/brurx.toml`.
+The commits after it change documents, records and the defaults of the
+model. The core afe is simulated from the netlist that Magic
 extracts from its drawn layout, with capacitance only, and bias, injector
 and slicer from their schematics. The minimum and maximum are taken over the
 four corners of Section 4 where the row runs at every corner, and the typical
@@ -276,33 +277,33 @@ table below gives the rows of the specification.
      - extracted afe
      - channel_prbs
    * - differential transimpedance
-     - 69.29 (ff_cold)
-     - 70.09
-     - 70.74 (ss_hot)
+     - 69.54 (ff_cold)
+     - 70.34
+     - 71.00 (ss_hot)
      - dBOhm
      - 68 min
      - extracted afe
      - tia_ac
    * - -3 dB bandwidth, 100 fF per input
-     - 618 (ss_cold)
-     - 1139
-     - 1367 (ff_cold)
+     - 609 (ss_cold)
+     - 1120
+     - 1342 (ff_cold)
      - MHz
      - 500 min
      - extracted afe
      - tia_ac
    * - input noise, 1 MHz to 1.2 GHz
-     - 0.191 (tt)
-     - 0.191
-     - 0.199 (ss_hot)
+     - 0.189 (tt)
+     - 0.189
+     - 0.196 (ss_hot)
      - uA rms
      - 0.8 max
      - extracted afe, .noise
      - tia_ac
    * - TIA loop phase margin
-     - 66.3 (ss_cold)
-     - 69.0
-     - 73.0 (ff_cold)
+     - 66.2 (ss_cold)
+     - 69.2
+     - 73.2 (ff_cold)
      - deg
      - 45 min
      - extracted afe
@@ -317,7 +318,7 @@ table below gives the rows of the specification.
      - startup
    * - input offset sigma, 30 samples, tt
      -
-     - 1.314
+     - 0.956
      -
      - uA
      - 2.5 max
@@ -342,23 +343,23 @@ table below gives the rows of the specification.
    * - injected test current (stretch)
      - 14.79 (ss_cold)
      - 16.26
-     - 17.16 (ff_cold)
+     - 17.15 (ff_cold)
      - uA pp
      - 14.4 to 17.6
      - extracted afe
      - injector
    * - transimpedance on the model
-     - 69.32 (ff_cold)
-     - 70.13
-     - 70.79 (ss_hot)
+     - 69.57 (ff_cold)
+     - 70.38
+     - 71.05 (ss_hot)
      - dBOhm
      - 68 min
      - model
      - model
    * - model less the transistors
-     - 0.027 (ff_cold)
-     - 0.036
-     - 0.085 (ss_cold)
+     - 0.028 (ff_cold)
+     - 0.037
+     - 0.086 (ss_cold)
      - dB
      - -1 to 1
      - model and extracted afe
@@ -374,12 +375,11 @@ table below gives the rows of the specification.
 
 The input noise is an estimate from .noise, since ngspice has no periodic
 noise analysis, and the specification asks for it at tt and ss_hot. The
-offset is the sigma of 30 fixed-seed samples of mismatch at tt. It rose from
-0.993 uA on the core before the repairs of the design failures, Sections
-1.9 and 1.10, since the shorter Rf refers the LA and inverter offsets to a
-larger current and the sinks carry more current through it. make mismatch
-runs channel_prbs at 8 uA pp and 10 uA of background at tt over ten fixed
-seeds of mismatch, outside CI, and doc/mismatch.txt records the result.
+offset is the sigma of 30 fixed-seed samples of mismatch at tt. It read
+1.314 uA with Rf at 13.6 um, a change that the design alone does not explain
+(design failures, Section 1.10). make mismatch runs channel_prbs at 8 uA pp and
+10 uA of background at tt over ten fixed seeds of mismatch, outside CI. On
+the core of this release no seed had an error, as doc/mismatch.txt records.
 
 The self-test logic is judged in Icarus and through the kit's OpenROAD flow,
 in the same run. The table below gives its rows.
@@ -442,44 +442,44 @@ are open in signoff/pending. The table below gives them.
      - Target
      - Run
    * - TIA -3 dB bandwidth, full overlap on every block
-     - 531 (ss_cold)
-     - 966
-     - 1147 (ff_cold)
+     - 524 (ss_cold)
+     - 948
+     - 1124 (ff_cold)
      - MHz
      - 500 min
      - tia_full_overlap
    * - LA stage-1 tail Vds - Vdsat, dark
-     - 89.8 (ss_cold)
-     - 209.4
-     - 313.7 (ff_cold)
+     - 95.0 (ss_cold)
+     - 214.3
+     - 318.3 (ff_cold)
      - mV
      - 50 min
      - la_headroom
    * - LA stage-2 tail Vds - Vdsat, dark
-     - 114.6 (ss_hot)
-     - 294.6
-     - 463.7 (ff_cold)
+     - 114.2 (ss_hot)
+     - 294.2
+     - 463.3 (ff_cold)
      - mV
      - 100 min
      - la_headroom
    * - SR latch output settled after the slicer's edge, 8 uA pp
-     - 139 (ff_cold)
+     - 138 (ff_cold)
      - 216
-     - 364 (ss_hot)
+     - 363 (ss_hot)
      - ps
      - 450 max
      - channel_prbs
    * - dout flop setup margin, 8 uA pp
-     - 0.326 (ss_hot)
-     - 0.689
+     - 0.327 (ss_hot)
+     - 0.690
      - 0.881 (ff_cold)
      - ns
      - 0.2 min
      - channel_prbs
    * - dout flop hold margin, 8 uA pp
      - 0.309 (ff_cold)
-     - 0.474
-     - 0.772 (ss_hot)
+     - 0.473
+     - 0.771 (ss_hot)
      - ns
      - 0.05 min
      - channel_prbs
@@ -498,36 +498,36 @@ are open in signoff/pending. The table below gives them.
      - 0.2 min
      - slicer_full_overlap
    * - sample position in the injected data
-     - 0.320 (ff_cold)
-     - 0.368
-     - 0.432 (ss_hot)
+     - 0.322 (ff_cold)
+     - 0.370
+     - 0.437 (ss_hot)
      - UI
      - 0.3 min
      - selftest
    * - LA zero crossing to the next sampling edge
-     - 0.496 (ss_cold)
-     - 0.564
-     - 0.626 (ss_hot)
+     - 0.489 (ss_cold)
+     - 0.561
+     - 0.621 (ss_hot)
      - UI
      - 0.1 min
      - channel_prbs
    * - sampling edge to the next LA zero crossing
-     - 0.374 (ss_hot)
-     - 0.435
-     - 0.481 (ss_cold)
+     - 0.379 (ss_hot)
+     - 0.438
+     - 0.486 (ss_cold)
      - UI
      - 0.1 min
      - channel_prbs
    * - wiring of inp, extracted
      -
-     - 13.56
+     - 13.59
      -
      - fF
      - 8 max, open
      - wiring
    * - wiring of inn, extracted
      -
-     - 15.32
+     - 15.35
      -
      - fF
      - 8 max, open
@@ -610,8 +610,8 @@ channel_prbs measures the dout flop's setup and hold margins from the
 buffered clock, against the requirement of the kit's Liberty of the corner
 at the slews that q and the clock have at each edge. ss_cold has no Liberty
 of its own and takes the larger of the slow and typical requirements. In the
-same run at 8 uA pp the least setup margin is 0.326 ns at ss_hot, against a
-setup of 0.195 ns at a q slew of 37.8 ps, and the least hold margin is
+same run at 8 uA pp the least setup margin is 0.327 ns at ss_hot, against a
+setup of 0.195 ns at a q slew of 37.7 ps, and the least hold margin is
 0.309 ns at ff_cold. At ff_cold the slews of q and of the clock lie just
 below the first entry of the fast Liberty's tables, so the tables are
 extended there, as the notes of those runs say.
@@ -702,88 +702,88 @@ the tt figures of Section 6.
      - ff_cold
      - Unit
    * - Rf, rail p
-     - 3564.1
-     - 3985.8
-     - 3881.1
-     - 3189.0
+     - 3666.8
+     - 4101.1
+     - 3993.0
+     - 3280.6
      - Ohm
    * - Rf, rail n
-     - 3564.1
-     - 3985.8
-     - 3881.1
-     - 3189.0
+     - 3666.8
+     - 4101.1
+     - 3993.0
+     - 3280.6
      - Ohm
    * - gm, rail p
-     - 6.724
-     - 3.640
-     - 1.865
-     - 12.177
+     - 6.714
+     - 3.634
+     - 1.862
+     - 12.165
      - mS
    * - gm, rail n
-     - 6.724
-     - 3.640
-     - 1.865
-     - 12.177
+     - 6.714
+     - 3.634
+     - 1.862
+     - 12.165
      - mS
    * - go, rail p
-     - 431.2
-     - 257.9
-     - 104.1
-     - 759.7
+     - 433.5
+     - 260.2
+     - 104.5
+     - 763.5
      - uS
    * - go, rail n
-     - 431.2
-     - 257.9
-     - 104.1
-     - 759.7
+     - 433.5
+     - 260.2
+     - 104.5
+     - 763.5
      - uS
    * - Ci, rail p, with the diode
-     - 170.2
-     - 177.7
      - 170.3
-     - 163.5
+     - 177.7
+     - 170.4
+     - 163.6
      - fF
    * - Ci, rail n, with the diode
-     - 172.1
+     - 172.2
      - 179.6
      - 172.2
-     - 165.4
+     - 165.5
      - fF
    * - Cf, rail p
-     - 18.69
-     - 18.06
-     - 18.37
-     - 19.39
+     - 18.70
+     - 18.07
+     - 18.38
+     - 19.40
      - fF
    * - Cf, rail n
-     - 18.51
-     - 17.88
-     - 18.19
-     - 19.21
+     - 18.52
+     - 17.89
+     - 18.20
+     - 19.22
      - fF
    * - Co, rail p
-     - 213.3
-     - 199.4
-     - 227.1
-     - 229.0
+     - 213.5
+     - 199.6
+     - 227.3
+     - 229.2
      - fF
    * - Co, rail n
-     - 214.1
-     - 200.1
-     - 227.9
-     - 229.8
+     - 214.3
+     - 200.4
+     - 228.2
+     - 230.0
      - fF
    * - LA_GAIN
-     - 11.82
+     - 11.83
      - 8.51
-     - 17.32
-     - 14.63
+     - 17.33
+     - 14.64
      -
    * - LA_BANDWIDTH
-     - 964.9
-     - 929.5
-     - 813.6
-     - 1005.7
+     - 965.3
+     - 930.0
+     - 814.1
+     - 1006.2
      - MHz
    * - LA_LIMIT
      - 0.777
@@ -792,31 +792,31 @@ the tt figures of Section 6.
      - 0.762
      - V
    * - NOISE_CURRENT
-     - 0.1907
-     - 0.1988
-     - 0.1519
-     - 0.1755
+     - 0.1886
+     - 0.1958
+     - 0.1495
+     - 0.1740
      - uA rms
    * - INJECTOR_CURRENT
      - 16.26
-     - 15.60
+     - 15.59
      - 14.79
-     - 17.16
+     - 17.15
      - uA pp
    * - TIA pole of the model, mean of the rails
-     - 1015
-     - 738
-     - 516
-     - 1296
+     - 994
+     - 724
+     - 510
+     - 1266
      - MHz
    * - transistor -3 dB frequency
-     - 1139
-     - 866
-     - 617
-     - 1366
+     - 1120
+     - 851
+     - 609
+     - 1342
      - MHz
 
-The model's pole lies 5 % to 16 % below the transistors' -3 dB frequency,
+The model's pole lies 6 % to 16 % below the transistors' -3 dB frequency,
 because the lumped output capacitance holds the Miller capacitance of the
 LA input (design failures, Section 6.3). Eyes and error counts from the
 model are therefore pessimistic.
@@ -840,22 +840,22 @@ copied from the transistor figure. The table below gives both at each corner.
      - ff_cold
      - Unit
    * - model transimpedance, model.zt_db
-     - 70.128
-     - 70.795
-     - 70.014
-     - 69.320
+     - 70.382
+     - 71.053
+     - 70.296
+     - 69.570
      - dBOhm
    * - transistor transimpedance
-     - 70.092
-     - 70.743
-     - 69.929
-     - 69.293
+     - 70.344
+     - 71.001
+     - 70.210
+     - 69.541
      - dBOhm
    * - model less transistors, model.zt_diff_db
-     - 0.036
-     - 0.052
-     - 0.085
-     - 0.027
+     - 0.037
+     - 0.053
+     - 0.086
+     - 0.028
      - dB
    * - PRBS7 errors at 1.25 Gb/s, 20 uA pp
      - 0
@@ -881,14 +881,14 @@ CLOCK_TO_OUTPUT and CLOCK_TO_TEST from the table of Section 6 (the slicer's
 clock, the dout delay and the injected data). STEP is the time step
 of the model, 5 ps by default, and a step of 25 ps still resolves the poles
 at 800 Mb/s. NOISE_SEED sets the noise draws, and OFFSET_CURRENT an offset
-for a given die, with a sigma of 1.31 uA from Section 5. The example below
+for a given die, with a sigma of 0.96 uA from Section 5. The example below
 shows an instance at ss_cold with the LA parameters of that corner.
 
 .. code-block:: systemverilog
 
     brurx_model #(
-        .LA_GAIN        (17.32),
-        .LA_BANDWIDTH   (813.6e6),
+        .LA_GAIN        (17.33),
+        .LA_BANDWIDTH   (814.1e6),
         .OFFSET_CURRENT (1.0e-6),
         .NOISE_SEED     (7)
     ) channel (
@@ -912,7 +912,7 @@ bench of the logic alone.
 make long-prbs runs the model bench at every corner and then 10^6 bits of
 PRBS7 at 800 Mb/s on brurx_model, at 8 uA and 20 uA pp of differential
 current with 10 uA of background on each rail, the noise of each corner and
-a stated offset of 3.0 uA, about 2.3 sigma of the extracted offset. Each
+a stated offset of 3.0 uA, about three sigma of the extracted offset. Each
 rail carries ibg + (ipp/2) b, as in every transistor bench.
 doc/long_prbs.txt records the runs on the core of this release. The table
 below gives their errors.
@@ -927,10 +927,10 @@ below gives their errors.
      - 1 error in 999980 bits
      - 0 errors in 999980 bits
    * - ss_hot
-     - 52 errors in 999980 bits
+     - 60 errors in 999980 bits
      - 0 errors in 999980 bits
    * - ss_cold
-     - 257 errors in 999980 bits
+     - 293 errors in 999980 bits
      - 0 errors in 999980 bits
    * - ff_cold
      - 0 errors in 999980 bits
@@ -939,7 +939,7 @@ below gives their errors.
 At 8 uA pp the decision sees 4 uA either way, and the offset of 3.0 uA,
 which favours ones, leaves 1 uA for the zeros. A count over the records of
 these runs finds every error on a zero right after a one, which the model's
-TIA pole, 5 % to 16 % slower than the transistors' (Section 8.1), has not
+TIA pole, 6 % to 16 % slower than the transistors' (Section 8.1), has not
 let settle. They are recorded as
 they are. The transistor rows at 8 uA pp, without an offset, have no error.
 
@@ -947,26 +947,42 @@ make bathtub runs 10^5 bits at each point, with the same noise and offset,
 against the differential photocurrent at the nominal sampling instant and
 against the sampling phase at 8 uA pp. doc/bathtub.txt records every point.
 The table below gives the least current with no error at it and above it,
-and the range of phases with no error around the nominal instant.
+the range of phases with no error around the nominal instant, and the
+phases with no error anywhere in the sweep.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - No error from
+     - Around the nominal instant
      - Phases with no error, 8 uA pp
    * - tt
-     - 4 uA pp
-     - -0.40 to +0.35 UI
+     - 8 uA pp
+     - none, 1 error at 0 UI
+     - +0.05 to +0.20 UI
    * - ss_hot
-     - 5 uA pp
-     - -0.35 to +0.30 UI
+     - 10 uA pp
+     - none, 7 errors at 0 UI
+     - +0.05 to +0.20 UI
    * - ss_cold
-     - 5 uA pp
-     - -0.35 to +0.25 UI
+     - 10 uA pp
+     - none, 28 errors at 0 UI
+     - none, 4 errors at +0.10 UI
    * - ff_cold
-     - 4 uA pp
-     - -0.40 to +0.35 UI
+     - 8 uA pp
+     - -0.10 to +0.25 UI
+     - -0.10 to +0.25 UI
+
+The nominal instant of the model bench lies half a unit interval after the
+diode's and the model's own group delay, which puts it about 0.1 UI ahead
+of the centre of the model's eye at tt, ss_hot and ss_cold. With the stated
+offset of 3.0 uA the model receives 8 uA pp with no error at tt and ss_hot
+from a sampling phase of +0.05 UI to +0.20 UI, and at ss_cold it does not
+within the 10^5 bits of a point. The channel itself samples on its own
+delayed clock, whose sampling windows Section 5 gives, and channel_prbs at
+8 uA pp, without an offset, had no error at any corner in the run of
+Section 5.
 
 9 Drawn core
 ============
@@ -987,7 +1003,7 @@ picture below is rendered from the built GDS by make layout-png.
 
 .. image:: afe_layout.png
 
-The core measures 43.5 um by 75.2 um (3269.5 um2, afe.area_um2 of
+The core measures 43.5 um by 75.6 um (3286.9 um2, afe.area_um2 of
 `signoff run signoff/afe.toml`). It passes the kit's KLayout DRC deck and
 matches its schematic in LVS. Every bench of the channel simulates the
 netlist that Magic extracts from it, with capacitance only.
@@ -1033,7 +1049,7 @@ Section 5.7.
      - Extracted
      - Budget
    * - inp, inn
-     - 13.56 fF, 15.32 fF
+     - 13.59 fF, 15.35 fF
      - 8 fF
    * - tiap, tian
      - 9.85 fF, 10.27 fF
@@ -1069,16 +1085,16 @@ corner. The table below gives both from the same run.
      - ff_cold
    * - tia_ac
      - pre_layout = 0, as extracted
-     - 1139 MHz
-     - 866 MHz
-     - 618 MHz
-     - 1367 MHz
+     - 1120 MHz
+     - 852 MHz
+     - 609 MHz
+     - 1342 MHz
    * - tia_full_overlap
      - pre_layout = 1, full overlap
-     - 966 MHz
-     - 744 MHz
-     - 531 MHz
-     - 1147 MHz
+     - 948 MHz
+     - 731 MHz
+     - 524 MHz
+     - 1124 MHz
 
 10 Curves
 =========
@@ -1113,11 +1129,12 @@ allow. The crossings are fast and hot at low supply (ff_hot_low, 1.08 V,
 the high ones (ff_high_cold and ff_high_hot, 1.32 V, -40 C and 125 C). Slow
 and cold with high passives is the ss_cold corner of the sign-off. make
 crossings writes the configuration of these crossings with
-benches/crossings.py and runs every bench below with signoff sim. The
-figures come from that command run in three parts on the extracted afe:
-tia_ac, tia_stb, la_headroom and injector before the SR latch of the slicer
-took its present form, which leaves the slicer's input devices as they are,
-and startup, slicer_timing and channel_prbs on the present design.
+benches/crossings.py and runs every bench below with signoff sim, on the
+extracted afe of commit 9e57781. The fast hot crossings have no Liberty of
+their own, so the dout flop's margins there take the largest requirement of
+the kit's fast, typical and slow files. The slicer's short bench carries LA
+levels for the four corners alone and is not run here, and channel_prbs
+reads the SR latch at each crossing instead.
 
 .. list-table::
    :header-rows: 1
@@ -1129,95 +1146,110 @@ and startup, slicer_timing and channel_prbs on the present design.
      - ff_high_cold
      - ff_high_hot
    * - transimpedance, dBOhm (tia_ac)
-     - 70.2
-     - 69.0
-     - 69.9
-     - 71.9
-     - 72.0
-   * - bandwidth, MHz (tia_ac)
-     - 1117
-     - 650
-     - 931
-     - 1083
-     - 983
-   * - input noise, uA (tia_ac)
-     - 0.192
-     - 0.154
-     - 0.202
-     - 0.149
-     - 0.169
-   * - phase margin, deg (tia_stb)
-     - 73.0
-     - 65.5
-     - 65.3
-     - 74.5
-     - 80.1
-   * - stage-1 tail headroom, mV (la_headroom)
-     - 169.7
-     - 52.5
-     - 59.3
-     - 332.4
-     - 323.1
-   * - stage-2 tail headroom, mV (la_headroom)
-     - 231.4
-     - 195.7
-     - 159.7
-     - 417.7
-     - 386.9
-   * - start-up, ns (startup)
-     - 68.75
-     - 55.00
+     - 69.43
+     - 68.24
+     - 69.19
      - 71.25
-     - 57.50
-     - 73.75
+     - 71.23
+   * - bandwidth, MHz (tia_ac)
+     - 1166
+     - 695
+     - 983
+     - 1142
+     - 1018
+   * - bandwidth with full overlap, MHz (tia_full_overlap)
+     - 984
+     - 600
+     - 848
+     - 946
+     - 844
+   * - input noise, uA (tia_ac)
+     - 0.207
+     - 0.170
+     - 0.219
+     - 0.163
+     - 0.182
+   * - phase margin, deg (tia_stb)
+     - 74.0
+     - 66.5
+     - 66.1
+     - 75.0
+     - 81.3
+   * - stage-1 tail headroom, mV (la_headroom)
+     - 184.8
+     - 63.7
+     - 72.9
+     - 351.9
+     - 342.5
+   * - stage-2 tail headroom, mV (la_headroom)
+     - 230.5
+     - 194.6
+     - 158.6
+     - 415.9
+     - 385.6
+   * - start-up, ns (startup)
+     - 75.00
+     - 58.75
+     - 76.25
+     - 61.25
+     - 78.75
    * - injected current, uA pp (injector)
-     - 16.60
+     - 16.59
      - 14.80
-     - 15.61
-     - 17.15
-     - 17.20
-   * - SR latch settled, ps (slicer_timing)
-     - 290
-     - 383
-     - 420
-     - 167
-     - 211
-   * - SR latch still, ps (slicer_timing)
-     - 194
-     - 259
-     - 290
-     - 107
-     - 137
+     - 15.60
+     - 17.14
+     - 17.19
    * - PRBS7 errors, 20 uA pp (channel_prbs)
      - 0
      - 0
      - 0
      - 0
      - 0
+   * - SR latch settled, ps (channel_prbs)
+     - 229
+     - 311
+     - 335
+     - 136
+     - 168
+   * - dout setup margin, ns (channel_prbs)
+     - 0.599
+     - 0.377
+     - 0.356
+     - 0.884
+     - 0.725
+   * - dout hold margin, ns (channel_prbs)
+     - 0.476
+     - 0.704
+     - 0.741
+     - 0.307
+     - 0.353
    * - LA crossing to sampling edge, UI (channel_prbs)
+     - 0.592
      - 0.575
-     - 0.539
-     - 0.653
-     - 0.480
-     - 0.493
-   * - sampling edge to LA crossing, UI (channel_prbs)
-     - 0.424
-     - 0.446
-     - 0.344
-     - 0.519
+     - 0.675
+     - 0.495
      - 0.507
+   * - sampling edge to LA crossing, UI (channel_prbs)
+     - 0.407
+     - 0.417
+     - 0.322
+     - 0.505
+     - 0.492
    * - supply power, mW (channel_prbs)
-     - 2.51
-     - 1.29
-     - 1.63
-     - 3.83
-     - 4.87
+     - 2.53
+     - 1.32
+     - 1.65
+     - 3.86
+     - 4.88
 
 Every block works at every crossing, and every figure meets the limit or
-design target that holds at the corners. The closest are the stage-1 tail
-headroom of 52.5 mV at ss_low_cold against the 50 mV target, because the low
-resistors lift the TIA output less, and the transimpedance of 69.0 dBOhm
-there against 68 dBOhm. No crossing is kept as a row of its own.
+design target that holds at the corners. The crossings first showed
+67.95 dBOhm of transimpedance at ss_low_cold with Rf at 13.6 um, and 39.3 mV
+of stage-1 headroom with ten sink strings, and both were mended (design
+failures, Sections 1.10 and 1.11). The closest figures now are that
+transimpedance, 68.24 dBOhm against 68 dBOhm, and the stage-1 headroom of
+63.7 mV there against the 50 mV target. No crossing is kept as a row of
+its own.
 
 12 Open items
 =============
@@ -1231,8 +1263,8 @@ of the specification is met.
    * - Item
      - State
    * - wiring_inp, wiring_inn, wiring_tian, wiring_inputs
-     - project rows on the extracted wiring of the TIA nodes, 13.56 fF,
-       15.32 fF, 10.27 fF and 1.32 fF against 8 fF, 8 fF, 10 fF and 1 fF,
+     - project rows on the extracted wiring of the TIA nodes, 13.59 fF,
+       15.35 fF, 10.27 fF and 1.32 fF against 8 fF, 8 fF, 10 fF and 1 fF,
        with the attempts in the design failures, Section 5.7
    * - slicer, injector and bias layouts
      - not drawn yet, each to come with its configuration, locked row and
@@ -1241,6 +1273,6 @@ of the specification is met.
      - not written yet, to come with those of the other blocks
 
 The start-up budget of 30 ns of the plan is not met, as the design failures
-record in Section 1.6, and the 100 ns row is. The offset of 1.314 uA sigma
-is just over its budget of 1.3 uA (design failures, Section 1.10), within
-the 2.5 uA limit.
+record in Section 1.6, and the 100 ns row is. The design target of 530 MHz
+at ss_cold on the full-overlap bound is missed by about 6 MHz (design
+failures, Section 1.11), and the 500 MHz row is met.

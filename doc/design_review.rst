@@ -299,12 +299,12 @@ test exists yet.
      - serious
      - A project row on the full-overlap bound, at least 500 MHz at every
        corner, on all four blocks with the channel's wire loads between
-       them. Rf is 13.6 um long in place of 15.1 um, and the core is redrawn
+       them. Rf is 14.0 um long in place of 15.1 um, and the core is redrawn
        with shorter input and output runs and the gate tracks of the two
        rails apart.
      - Row tia_bw_full_overlap (bench tia_full_overlap, all four blocks as
        cells, the channel's wire loads between them) at every corner
-       exists, and reads 531.4 MHz at ss_cold. The wiring rows of finding 23
+       exists, and reads 524.2 MHz at ss_cold. The wiring rows of finding 23
        bound the wiring of the TIA nodes.
    * - 20
      - Each finger group of the common-centroid rows was a device of its own,
@@ -358,8 +358,8 @@ test exists yet.
        at 8 uA pp gives its figures. The configurations run side by side.
      - make time-step records the channel's figures at 2, 5 and 10 ps, and
        .ci/run prints the core-minutes of the whole test and of each bench.
-       They exist. The .ci/run of a clean clone used 86.2 core-minutes and
-       took about 16 minutes on 8 cores.
+       They exist. The .ci/run of a clean clone used 81.5 core-minutes and
+       took about 19 minutes on 8 cores.
 
 5 Findings on the plan for the rest of the channel
 ==================================================
@@ -385,9 +385,12 @@ gives each finding in the same form.
      - serious
      - The input budget carries the sink's 18 fF, and the target on the
        full-overlap bound is 530 MHz at ss_cold and 700 MHz at ss_hot,
-       reached by sizing with its costs charged. Rf is 0.9 of its former
-       length, which costs about 16 mV of stage-1 tail headroom at ss_cold
-       and 0.9 dB of transimpedance.
+       reached by sizing with its costs charged. Rf is 14.0 um in place of
+       15.1 um, which costs about 0.6 dB of transimpedance, and the sinks
+       carry 60 uA in place of 50 uA to keep the stage-1 tail headroom with
+       low passives. The bound reads about 524 MHz at ss_cold, short of the
+       530 MHz target, because the transimpedance with slow devices and low
+       passives sets how short Rf can be (design failures, Section 1.11).
      - Row tia_bw_full_overlap at every corner exists.
    * - 26
      - CI time. The configurations ran one after another, and the new locked

@@ -166,11 +166,12 @@ figures below at ss_cold.
      - 748.2 MHz
 
 Layout alone does not reach the 530 MHz target, and the drain-side sink unit
-buys little. Rf is now 13.6 um in place of 15.1 um, which costs 0.9 dB of
+buys little. Rf was cut to 13.6 um from 15.1 um, which cost 0.9 dB of
 transimpedance (69.3 dBOhm at ff_cold in the tia_ac run of the redrawn core)
-and a little noise. With the core redrawn (Section 5.7) the bound reads
+and a little noise. With the core redrawn (Section 5.7) the bound read
 532.6 MHz at ss_cold and 760.0 MHz at ss_hot, and 531.4 MHz and 744.4 MHz
-with the twelve sink strings of Section 1.10.
+with the twelve sink strings of Section 1.10. Section 1.11 gives the final
+length of 14.0 um.
 
 1.10 Stage-1 headroom with low passives
 ---------------------------------------
@@ -187,10 +188,26 @@ sinks now share one centroid. The cost is about 4 % more input noise and
 
 The offset run of the sign-off then read 1.314 uA of sigma at tt, against
 0.993 uA before the changes of Sections 1.9 and 1.10 and the budget of
-1.3 uA, within the 2.5 uA limit. The shorter Rf refers the inverter and LA
-offsets to a larger current, the Rf mismatch now multiplies 60 uA, and the
-thirty fixed draws fall on other devices once the sinks hold more of them.
-The breakdown by device group of Section 1.8 was not rerun.
+1.3 uA, within the 2.5 uA limit. With Rf at 14.0 um (Section 1.11) it read
+0.956 uA. A 3 % longer Rf does not explain that change, and the likely
+cause is that the thirty fixed draws land on other devices once the layout,
+and with it the order of the extracted devices, changes. This was not
+checked further, and the breakdown by device group of Section 1.8 was not
+rerun.
+
+1.11 Transimpedance with slow devices and low passives
+------------------------------------------------------
+
+With Rf at 13.6 um and twelve sink strings, the tia_ac run of make crossings
+read 67.95 dBOhm at ss_low_cold (slow devices, low passives, 1.08 V,
+-40 C), under the 68 dBOhm limit of the specification, which holds over the
+whole range. The inverter works in weak inversion there, and gm Rf and the
+inverter's own gain take 1.8 dB off Rf. Rf is now 14.0 um, which reads
+68.24 dBOhm there. The tia_full_overlap run at ss_cold then read 524.2 MHz
+and at ss_hot 731.5 MHz, so the design target of 530 MHz at ss_cold on the
+full-overlap bound is missed by about 6 MHz, while the 500 MHz row is met.
+The limit of the specification was put ahead of the target. More bandwidth
+now needs less input wiring (Section 5.7) or more inverter current.
 
 2 Decision and test current
 ===========================
@@ -446,6 +463,8 @@ at L = 0.13 um, and Magic's DRC of the afe layout found gate pads 0.08 um
 apart against the 0.18 um of M1.b. Each finger group is now a device of its
 own with joined gates, and dummies are one-finger devices. A single-finger
 gate pad of 0.51 by 0.16 um also broke M1.d (0.09 um2) and is widened.
+Section 5.7 gives the later form, one diffusion with a joined gate head for
+each pair of fingers.
 
 5.2 Resistor heads and stacked vias
 -----------------------------------
@@ -559,6 +578,10 @@ and the tia_full_overlap run at ss_cold of signoff sim on the rebuilt core.
      - 13.56 fF, 15.32 fF
      - 9.85 fF, 10.27 fF
      - 1.32 fF
+   * - Rf of 14.0 um (Section 1.11), kept
+     - 13.59 fF, 15.35 fF
+     - 9.85 fF, 10.27 fF
+     - 1.32 fF
 
 The input wiring is set by length. The sink input tracks run across both
 sink rows, about 48 um for each input, because the alternating groups spread
@@ -620,9 +643,9 @@ first stage, which falls above the LA's own band. The single pole that the
 architecture gives is kept, since it errs on the slow side. The model's eye
 is then narrower than the channel's, and its long runs and bathtub are
 pessimistic. No limit bears on the pole. On the core redrawn in Section 5.7
-the model bench of the sign-off reads 1015 MHz, 738 MHz, 516 MHz and
-1296 MHz against 1139 MHz, 866 MHz, 617 MHz and 1367 MHz for the
-transistors, 5 % to 16 % below them.
+the model bench of the sign-off reads 994 MHz, 724 MHz, 510 MHz and
+1266 MHz against 1120 MHz, 851 MHz, 609 MHz and 1342 MHz for the
+transistors, 6 % to 16 % below them.
 
 6.4 Model bench at twice its current
 ------------------------------------
@@ -655,7 +678,9 @@ same run took 7.6 minutes at 2 ps, 3.9 minutes at 5 ps and 2.9 minutes at
 margin by 4.9 ps, the hold margin by 3.0 ps, the sampling windows by 3.3 ps
 and the power by 0.02 %, and the error count not at all. The bench now runs
 at 10 ps, fitted to the 50 ps edges of the clock and the light, and make
-time-step keeps that record on the present core in doc/time_step.txt.
+time-step keeps that record on the present core in doc/time_step.txt, where
+10 ps moves the setup margin by 5.2 ps, the settling of the SR latch by
+2.4 ps and the sampling windows by 3.4 ps against 2 ps.
 
 7.2 Benches that ran the same simulation
 ----------------------------------------

@@ -10,27 +10,27 @@
 
 module brurx_model #(
     // TIA of each rail
-    parameter real FEEDBACK_RESISTANCE_P  = 3564.1,
-    parameter real FEEDBACK_RESISTANCE_N  = 3564.1,
-    parameter real TRANSCONDUCTANCE_P     = 6.724e-3,
-    parameter real TRANSCONDUCTANCE_N     = 6.724e-3,
-    parameter real OUTPUT_CONDUCTANCE_P   = 431.2e-6,
-    parameter real OUTPUT_CONDUCTANCE_N   = 431.2e-6,
-    parameter real INPUT_CAPACITANCE_P    = 170.2e-15,
-    parameter real INPUT_CAPACITANCE_N    = 172.1e-15,
-    parameter real FEEDBACK_CAPACITANCE_P = 18.69e-15,
-    parameter real FEEDBACK_CAPACITANCE_N = 18.51e-15,
-    parameter real OUTPUT_CAPACITANCE_P   = 213.3e-15,
-    parameter real OUTPUT_CAPACITANCE_N   = 214.1e-15,
+    parameter real FEEDBACK_RESISTANCE_P  = 3666.9,
+    parameter real FEEDBACK_RESISTANCE_N  = 3666.9,
+    parameter real TRANSCONDUCTANCE_P     = 6.714e-3,
+    parameter real TRANSCONDUCTANCE_N     = 6.714e-3,
+    parameter real OUTPUT_CONDUCTANCE_P   = 433.5e-6,
+    parameter real OUTPUT_CONDUCTANCE_N   = 433.5e-6,
+    parameter real INPUT_CAPACITANCE_P    = 170.3e-15,
+    parameter real INPUT_CAPACITANCE_N    = 172.2e-15,
+    parameter real FEEDBACK_CAPACITANCE_P = 18.70e-15,
+    parameter real FEEDBACK_CAPACITANCE_N = 18.52e-15,
+    parameter real OUTPUT_CAPACITANCE_P   = 213.5e-15,
+    parameter real OUTPUT_CAPACITANCE_N   = 214.3e-15,
 
     // Limiting amplifier
-    parameter real LA_GAIN                = 11.82,
-    parameter real LA_BANDWIDTH           = 964.9e6,
-    parameter real LA_LIMIT               = 0.7774,
+    parameter real LA_GAIN                = 11.83,
+    parameter real LA_BANDWIDTH           = 965.3e6,
+    parameter real LA_LIMIT               = 0.7775,
 
     // Decision and test current
     parameter real OFFSET_CURRENT         = 0.0,
-    parameter real NOISE_CURRENT          = 0.1907e-6,
+    parameter real NOISE_CURRENT          = 0.1886e-6,
     parameter int  NOISE_SEED             = 1,
     parameter real INJECTOR_CURRENT       = 16.26e-6,
 
@@ -68,7 +68,7 @@ module brurx_model #(
     // The pole is the first-order term of the TIA's denominator with Ci, Cf
     // and Co, G (gm + go) / ((go + G)(Ci + Cf) + Cf (gm - G) + Co G). The
     // second-order term and the zero at gm/Cf are left out, which puts the
-    // pole 5 % to 16 % below the transistors' bandwidth at the four corners.
+    // pole 6 % to 16 % below the transistors' bandwidth at the four corners.
 
     function automatic real transimpedance(input real rf, input real gm, input real go);
         real a;

@@ -48,7 +48,7 @@ The sources are arranged as the following table shows.
 ## 2 Results
 
 Every figure below was printed by `signoff run signoff/brurx.toml`, run by
-`make test` from .ci/run on a clean clone of commit 6dcfe2f. The commits
+`make test` from .ci/run on a clean clone of commit 9e57781. The commits
 after it change documents and records, the defaults of brurx_model and the
 tally of run times. The core afe is simulated from the netlist that Magic
 extracts from its drawn layout, with capacitance only, and bias, injector
@@ -65,18 +65,18 @@ project rows of the wiring stand in signoff/pending (below).
 | PRBS7 errors, 20 uA pp, background 0 to 20 uA | 0 bits | 0 bits | tt | channel_prbs | extracted afe |
 | PRBS7 errors, 20 uA pp, 10 uA background | 0 bits | 0 bits | every corner | channel_prbs | extracted afe |
 | PRBS7 errors, 8 uA pp, background 0 and 10 uA | 0 bits | 0 bits | tt | channel_prbs | extracted afe |
-| supply power, 800 Mb/s, 20 uA pp | 8 mW | 2.352 mW | tt | channel_prbs | extracted afe |
-| TIA differential transimpedance | 68 dBOhm min | 69.293 dBOhm | ff_cold | tia_ac | extracted afe |
-| TIA -3 dB bandwidth | 500 MHz min | 617.6 MHz | ss_cold | tia_ac | extracted afe |
-| input noise, 1 MHz to 1.2 GHz (estimate from .noise) | 0.8 uA | 0.1988 uA | ss_hot | tia_ac | extracted afe |
-| TIA loop phase margin | 45 deg min | 66.29 deg | ss_cold | tia_stb | extracted afe |
+| supply power, 800 Mb/s, 20 uA pp | 8 mW | 2.353 mW | tt | channel_prbs | extracted afe |
+| TIA differential transimpedance | 68 dBOhm min | 69.541 dBOhm | ff_cold | tia_ac | extracted afe |
+| TIA -3 dB bandwidth | 500 MHz min | 609.5 MHz | ss_cold | tia_ac | extracted afe |
+| input noise, 1 MHz to 1.2 GHz (estimate from .noise) | 0.8 uA | 0.1958 uA | ss_hot | tia_ac | extracted afe |
+| TIA loop phase margin | 45 deg min | 66.16 deg | ss_cold | tia_stb | extracted afe |
 | start-up after the supply ramp | 100 ns | 81.25 ns | ss_hot | startup | extracted afe |
-| offset sigma, 30 samples | 2.5 uA | 1.314 uA | tt | offset | extracted afe |
+| offset sigma, 30 samples | 2.5 uA | 0.956 uA | tt | offset | extracted afe |
 | self-test pass, diodes dark | 1 min | 1 | every corner | selftest | extracted afe and RTL |
 | self-test errors, diodes dark | 0 bits | 0 bits | every corner | selftest | extracted afe and RTL |
-| injected test current (stretch) | 14.4 to 17.6 uA | 14.794 uA | ss_cold | injector | extracted afe |
-| transimpedance on the model | 68 dBOhm min | 69.32 dBOhm | ff_cold | model | model |
-| model less the transistors | -1 to 1 dB | 0.085 dB | ss_cold | model | model and extracted afe |
+| injected test current (stretch) | 14.4 to 17.6 uA | 14.793 uA | ss_cold | injector | extracted afe |
+| transimpedance on the model | 68 dBOhm min | 69.57 dBOhm | ff_cold | model | model |
+| model less the transistors | -1 to 1 dB | 0.086 dB | ss_cold | model | model and extracted afe |
 | PRBS7 errors at 1.25 Gb/s, 20 uA pp (stretch) | 0 bits | 0 bits | tt | model | model |
 | self-test logic bench failures | 0 | 0 | RTL | logic | RTL |
 | unknown outputs after reset | 0 | 0 | RTL | logic | RTL |
@@ -86,12 +86,12 @@ project rows of the wiring stand in signoff/pending (below).
 
 The drawn core has its own sign-off, `signoff run signoff/afe.toml`, in the
 same `make test`. It gave SIGNOFF PASS. It passes the kit's DRC deck with no
-error, matches its schematic in LVS, measures 3269.5 um2, and its row is
+error, matches its schematic in LVS, measures 3286.9 um2, and its row is
 given below.
 
 | Row | Limit | Worst figure | Where | Run | Source |
 |---|---|---|---|---|---|
-| TIA differential transimpedance of the drawn core | 68 dBOhm min | 69.293 dBOhm | ff_cold | tia_ac (afe_tia_ac.spice) | extracted afe |
+| TIA differential transimpedance of the drawn core | 68 dBOhm min | 69.541 dBOhm | ff_cold | tia_ac (afe_tia_ac.spice) | extracted afe |
 
 The project adds rows of its own for the design targets of the plan, all
 from the same run of `signoff run signoff/brurx.toml`. The rows named full
@@ -104,19 +104,19 @@ attempts in the design failures, Section 5.7.
 
 | Row | Limit | Worst figure | Where | Run | Source |
 |---|---|---|---|---|---|
-| TIA -3 dB bandwidth, full overlap on every block | 500 MHz min | 531.4 MHz | ss_cold | tia_full_overlap | extracted afe |
-| LA stage-1 tail Vds - Vdsat, dark | 50 mV min | 89.8 mV | ss_cold | la_headroom | extracted afe |
-| LA stage-2 tail Vds - Vdsat, dark | 100 mV min | 114.6 mV | ss_hot | la_headroom | extracted afe |
-| SR latch output settled after the slicer's edge, 8 uA pp | 450 ps | 364.1 ps | ss_hot | channel_prbs | extracted afe |
-| dout flop setup margin from the buffered clock, 8 uA pp | 0.2 ns min | 0.326 ns | ss_hot | channel_prbs | extracted afe |
+| TIA -3 dB bandwidth, full overlap on every block | 500 MHz min | 524.2 MHz | ss_cold | tia_full_overlap | extracted afe |
+| LA stage-1 tail Vds - Vdsat, dark | 50 mV min | 95.0 mV | ss_cold | la_headroom | extracted afe |
+| LA stage-2 tail Vds - Vdsat, dark | 100 mV min | 114.2 mV | ss_hot | la_headroom | extracted afe |
+| SR latch output settled after the slicer's edge, 8 uA pp | 450 ps | 362.7 ps | ss_hot | channel_prbs | extracted afe |
+| dout flop setup margin from the buffered clock, 8 uA pp | 0.2 ns min | 0.327 ns | ss_hot | channel_prbs | extracted afe |
 | dout flop hold margin from the buffered clock, 8 uA pp | 0.05 ns min | 0.309 ns | ff_cold | channel_prbs | extracted afe |
 | SR latch settled, full overlap on the slicer | 450 ps | 381.9 ps | ss_hot | slicer_full_overlap | slicer schematic |
 | dout flop setup margin, full overlap on the slicer | 0.2 ns min | 0.307 ns | ss_hot | slicer_full_overlap | slicer schematic |
-| sample position in the injected data | 0.3 UI min | 0.320 UI | ff_cold | selftest | extracted afe |
-| LA zero crossing to the next sampling edge | 0.1 UI min | 0.496 UI | ss_cold | channel_prbs | extracted afe |
-| sampling edge to the next LA zero crossing | 0.1 UI min | 0.374 UI | ss_hot | channel_prbs | extracted afe |
-| wiring of inp, open | 8 fF | 13.56 fF | one netlist | wiring | extracted afe |
-| wiring of inn, open | 8 fF | 15.32 fF | one netlist | wiring | extracted afe |
+| sample position in the injected data | 0.3 UI min | 0.322 UI | ff_cold | selftest | extracted afe and RTL |
+| LA zero crossing to the next sampling edge | 0.1 UI min | 0.489 UI | ss_cold | channel_prbs | extracted afe |
+| sampling edge to the next LA zero crossing | 0.1 UI min | 0.379 UI | ss_hot | channel_prbs | extracted afe |
+| wiring of inp, open | 8 fF | 13.59 fF | one netlist | wiring | extracted afe |
+| wiring of inn, open | 8 fF | 15.35 fF | one netlist | wiring | extracted afe |
 | wiring of tiap | 10 fF | 9.85 fF | one netlist | wiring | extracted afe |
 | wiring of tian, open | 10 fF | 10.27 fF | one netlist | wiring | extracted afe |
 | coupling from inp to inn, open | 1 fF | 1.32 fF | one netlist | wiring | extracted afe |
@@ -126,7 +126,7 @@ the corner at the slews of q and the clock. The planted faults sink_off,
 feedback_resistor and zero_seed, and layout_contact of the drawn core, were
 caught in the same runs.
 
-The run used 86.2 core-minutes in all, as .ci/run prints from the
+The run used 81.5 core-minutes in all, as .ci/run prints from the
 processor time of `make test`, against a budget of 150. The table below gives
 each bench's runs and core-minutes, which .ci/run prints from the span of
 each run folder. The two configurations and their runs shared the 8 cores,
@@ -134,17 +134,17 @@ so the spans add up to more than the processor time.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| selftest | 4 | 51.9 |
-| channel_prbs | 11 | 30.6 |
-| offset | 30 | 15.2 |
-| startup | 4 | 7.9 |
-| slicer_full_overlap | 4 | 3.5 |
-| flow | 1 | 1.8 |
-| injector | 4 | 0.6 |
+| selftest | 4 | 49.5 |
+| channel_prbs | 11 | 27.8 |
+| offset | 30 | 13.6 |
+| startup | 4 | 7.3 |
+| slicer_full_overlap | 4 | 3.7 |
+| flow | 1 | 1.6 |
+| injector | 4 | 0.5 |
 | model, and the feedback_resistor fault | 8 | 0.5 |
-| tia_ac (both configurations), tia_full_overlap, tia_stb, la_headroom and the sink_off fault | 24 | 0.6 |
-| logic, the zero_seed fault, wiring | 6 | 0.1 |
-| all spans, before rounding | 96 | 112.5 |
+| tia_ac (both configurations), tia_full_overlap, tia_stb, la_headroom and the sink_off fault | 24 | 0.7 |
+| logic, the zero_seed fault, wiring | 6 | 0.2 |
+| all spans, before rounding | 96 | 105.2 |
 
 Runs outside CI are recorded in doc/mismatch.txt (`make mismatch`),
 doc/long_prbs.txt (`make long-prbs`), doc/bathtub.txt (`make bathtub`) and
