@@ -49,8 +49,7 @@ The sources are arranged as the following table shows.
 
 Every figure below was printed by `signoff run signoff/brurx.toml`, run by
 `make test` from .ci/run on a clean clone of commit 9e57781. The commits
-after it change documents and records, the defaults of brurx_model and the
-tally of run times. The core afe is simulated from the netlist that Magic
+after it change documents, records and the defaults of brurx_model. The core afe is simulated from the netlist that Magic
 extracts from its drawn layout, with capacitance only, and bias, injector
 and slicer from their schematics. The table that signoff writes labels these
 rows "met on the schematic", although its netlist folder holds the extracted
