@@ -451,8 +451,8 @@ proc tia_inverters {y_pmos y_nmos strap_vdd strap_vss} {
 # Each group holds two strings of two units in series, vss sink in sink vss,
 # so the input strip is shared. The groups of a row lie on one diffusion and
 # share their vss strips, with a dummy finger at each end. Groups of the two
-# rails alternate in two rows, A B A B A under B A B A B, which face each
-# other with their joined gates. The inputs run over the diffusion on Metal4
+# rails alternate in two rows, A B A B A B under B A B A B A, so both rails
+# share one centroid, and the rows face each other with their joined gates. The inputs run over the diffusion on Metal4
 # beside the strap and Metal3 beside the gates, which take less of the gates
 # and strips below than Metal2 and keep the two inputs a layer apart, and the
 # inner nodes of the strings run on tracks beside the straps. The input order
