@@ -691,3 +691,13 @@ is gone, and channel_prbs at 8 uA pp and 10 uA background, which the
 retiming rows ask for at every corner, prints the settling of the SR latch
 as well. The two configurations now run side by side.
 
+7.3 Retiming at the fast hot crossings
+--------------------------------------
+
+The first make crossings on the repaired core gave no figure for
+channel_prbs at ff_hot_low and ff_high_hot, since the kit has no fast
+Liberty at 125 C and the retiming measure fails at a corner with no rule
+rather than borrow one. Fast hot now takes the largest requirement of the
+fast, typical and slow files, and both crossings then had no error, with
+0.599 ns and 0.725 ns of setup margin.
+

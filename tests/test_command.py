@@ -1,0 +1,56 @@
+# ==============================================================================
+# test_command.py           full-overlap bound and printed figures of a log
+# ==============================================================================
+
+import re
+import unittest
+
+from benches.command import full_overlap, measured
+from benches.waveform import MeasureError
+
+NETLIST = """.subckt afe inp inn
+X0 tiap inp vss vss sg13_lv_nmos w=3u l=0.13u pre_layout=0
+X1 tian inn vss vss sg13_lv_nmos w=3u l=0.13u PRE_LAYOUT = 0
+X2 vss vss vss rppd l=14u w=1u
+X3 out in vss vss sg13_lv_nmos w=1u l=0.13u pre_layout=10
+.ends afe
+"""
+
+
+class FullOverlap(unittest.TestCase):
+
+    def test_every_extracted_device_is_set(self):
+        text, count = full_overlap(NETLIST)
+        self.assertEqual(count, 2)
+        self.assertNotIn("pre_layout=0", text)
+        self.assertEqual(len(re.findall(r"pre_layout=1\b", text)), 2)
+
+    def test_other_values_are_left(self):
+        text, _ = full_overlap(NETLIST)
+        self.assertIn("pre_layout=10", text)
+        self.assertIn("X2 vss vss vss rppd l=14u w=1u", text)
+
+    def test_schematic_netlist_sets_none(self):
+        self.assertEqual(full_overlap(".subckt tia in out\nXM1 out in vss vss sg13_lv_nmos w=12u\n.ends\n")[1], 0)
+
+
+class Measured(unittest.TestCase):
+    LOG = "zt_db               =  7.034445e+01\nbw_hz  =  5.2e+08\nbw_mhz = 524.213\nnoise_ua = 0.1383\n"
+
+    def test_meas_and_echo_spacing(self):
+        values = measured(self.LOG, ["zt_db", "bw_mhz", "noise_ua"])
+        self.assertAlmostEqual(values["zt_db"], 70.34445, places=5)
+        self.assertAlmostEqual(values["bw_mhz"], 524.213, places=3)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(MeasureError):
+            measured(self.LOG, ["pm_deg"])
+
+    def test_garbled_figure_fails(self):
+        for bad in ("bw_mhz = nan\n", "bw_mhz = 5x2\n"):
+            with self.assertRaises(MeasureError):
+                measured(bad, ["bw_mhz"])
+
+
+if __name__ == "__main__":
+    unittest.main()
