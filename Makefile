@@ -37,18 +37,18 @@ build/netlist/%.spice: schematics/%.sch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/afe.gds
+layout: build/layout/brurx_afe.gds
 
-build/layout/afe.gds: layout/afe.tcl layout/extblock.py
+build/layout/brurx_afe.gds: layout/afe.tcl layout/extblock.py
 	@rm -rf build/layout
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/afe.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
-	@test -s build/layout/afe_magic.gds || { cat build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py build/layout/afe_magic.gds $@
+	@test -s build/layout/brurx_afe_magic.gds || { cat build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/brurx_afe_magic.gds $@
 
-layout-png: build/layout/afe.gds layout/render.py
-	$(PYTHON_EXE) layout/render.py build/layout/afe.gds doc/afe_layout.png
+layout-png: build/layout/brurx_afe.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/brurx_afe.gds doc/afe_layout.png
 
 # ------------------------------------------------------------------------------
 # Self-test logic

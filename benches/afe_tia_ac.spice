@@ -5,9 +5,9 @@
 * bias, injector and slicer are no cells of the core's sign-off, so their
 * built netlists are included as the loads of the core.
 
-.include ../build/netlist/bias.spice
-.include ../build/netlist/injector.spice
-.include ../build/netlist/slicer.spice
+.include ../build/netlist/brurx_bias.spice
+.include ../build/netlist/brurx_injector.spice
+.include ../build/netlist/brurx_slicer.spice
 .include ../spice/brurx_rx.spice
 .include photodiode.spice
 

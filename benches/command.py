@@ -70,10 +70,10 @@ vclock    clk 0        0
 vdark     dark 0       0
 xdiodep   inp 0 dark                                      photodiode
 xdioden   inn 0 dark                                      photodiode
-xbias     iref nbias vdd 0                                bias
+xbias     iref nbias vdd 0                                brurx_bias
 {core}
-xinjector inp inn tx_data test_en nbias vdd 0             injector
-xslicer   lap lan clk q qb vdd 0                          slicer
+xinjector inp inn tx_data test_en nbias vdd 0             brurx_injector
+xslicer   lap lan clk q qb vdd 0                          brurx_slicer
 xwiring   inp inn lap lan clk nbias iref 0                brurx_wiring"""
 
 

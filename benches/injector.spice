@@ -20,7 +20,7 @@
 
 vsupply   vdd 0        {vdd}
 iref      vdd iref     20u
-xbias     iref nbias vdd 0                              bias
+xbias     iref nbias vdd 0                              brurx_bias
 
 * ------------------------------------------------------------------------------
 * Controls from 50 Ohm with 50 ps edges
@@ -39,12 +39,12 @@ renable   en_source en  50
 vdark     dark 0 0
 xdiodep   inp 0 dark photodiode
 xdioden   inn 0 dark photodiode
-xafe      inp inn tiap tian lap lan nbias vdd 0         afe
+xafe      inp inn tiap tian lap lan nbias vdd 0         brurx_afe
 vclock    clk 0 0
-xslicer   lap lan clk q qb vdd 0                        slicer
+xslicer   lap lan clk q qb vdd 0                        brurx_slicer
 vsensep   inp outp 0
 vsensen   inn outn 0
-xinjector outp outn data en nbias vdd 0                 injector
+xinjector outp outn data en nbias vdd 0                 brurx_injector
 
 .csparam stop_time = {3*window}
 .csparam one_from  = {window-4n}

@@ -65,7 +65,7 @@ def deck(header, netlist, found):
             probes.append(f"let {stage}_vdss_{index} = @n.xafe.{device.path}.nsg13_lv_nmos[vdss]")
             probes.append(f'echo "{stage}_vdss_{index} = $&{stage}_vdss_{index}"')
     probes = "\n".join(probes)
-    front_end = dark_front_end(header, netlist, "xafe      inp inn tiap tian lap lan nbias vdd 0           afe")
+    front_end = dark_front_end(header, netlist, "xafe      inp inn tiap tian lap lan nbias vdd 0           brurx_afe")
     return f"""* la_headroom operating point
 {front_end}
 .control
@@ -97,7 +97,7 @@ def headroom(log, found):
 def main():
     try:
         folder, header, netlist = environment()
-        found   = tails(flatten(parse(Path(netlist).read_text()), "afe"))
+        found   = tails(flatten(parse(Path(netlist).read_text()), "brurx_afe"))
         figures = headroom(run_ngspice(folder, "la_headroom", deck(header, netlist, found)), found)
     except (MeasureError, OSError) as error:
         print(f"la_headroom: {error}", file=sys.stderr)

@@ -82,7 +82,7 @@ xloadp    level_p lap 0       rppd w=1e-6 l=10.2e-6 m=1 b=0
 xloadn    level_n lan 0       rppd w=1e-6 l=10.2e-6 m=1 b=0
 
 xclock    clk clk_buf clk_sample vdd 0                    brurx_clock
-xslicer   lap lan clk_sample q qb vdd 0                   slicer
+xslicer   lap lan clk_sample q qb vdd 0                   brurx_slicer
 xwiring   0 0 lap lan clk_sample 0 0 0                    brurx_wiring
 xdout     dout clk_buf q vdd vdd 0                        sg13g2_dfrbpq_1
 xtx       tx_data clk_buf 0 vdd vdd 0                     sg13g2_dfrbpq_1

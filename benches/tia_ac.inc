@@ -30,10 +30,10 @@ xdioden   inn 0 lightn photodiode
 * the clock held low so the slicer sits in reset. The wire loads between the
 * blocks are those of the channel.
 
-xbias     iref nbias vdd 0                                bias
-xafe      inp inn tiap tian lap lan nbias vdd 0           afe
-xinjector inp inn tx_data test_en nbias vdd 0             injector
-xslicer   lap lan clk q qb vdd 0                          slicer
+xbias     iref nbias vdd 0                                brurx_bias
+xafe      inp inn tiap tian lap lan nbias vdd 0           brurx_afe
+xinjector inp inn tx_data test_en nbias vdd 0             brurx_injector
+xslicer   lap lan clk q qb vdd 0                          brurx_slicer
 xwiring   inp inn lap lan clk nbias iref 0                brurx_wiring
 
 .control

@@ -52,11 +52,11 @@ def open_loop(subcircuits, name, near, far):
 
 def open_loop_subckt(netlist):
     subcircuits = parse(netlist)
-    if "afe" not in subcircuits:
-        raise MeasureError("no subcircuit afe in the netlist")
-    if not {"inp", "tiap"} <= set(subcircuits["afe"].ports):
-        raise MeasureError(f"afe has no ports inp and tiap: {subcircuits['afe'].ports}")
-    return open_loop(subcircuits, "afe", "inp", "tiap")
+    if "brurx_afe" not in subcircuits:
+        raise MeasureError("no subcircuit brurx_afe in the netlist")
+    if not {"inp", "tiap"} <= set(subcircuits["brurx_afe"].ports):
+        raise MeasureError(f"brurx_afe has no ports inp and tiap: {subcircuits['brurx_afe'].ports}")
+    return open_loop(subcircuits, "brurx_afe", "inp", "tiap")
 
 
 # ------------------------------------------------------------------------------
@@ -69,7 +69,7 @@ def open_loop_subckt(netlist):
 def deck(header, netlist, open_subckt, injection):
     voltage = "ac 1" if injection == "voltage" else "ac 0"
     current = "ac 1" if injection == "current" else "ac 0"
-    front_end = dark_front_end(header, netlist, "xafe      inp inn tiap tian lap lan nbias vdd 0 feedback  afe_open")
+    front_end = dark_front_end(header, netlist, "xafe      inp inn tiap tian lap lan nbias vdd 0 feedback  brurx_afe_open")
     return f"""* tia_stb {injection} injection
 {front_end}
 {open_subckt}

@@ -126,7 +126,7 @@ def main():
         print(f"wiring: {missing} is not set", file=sys.stderr)
         return 1
     try:
-        devices = flatten(parse(Path(netlist).read_text()), "afe")
+        devices = flatten(parse(Path(netlist).read_text()), "brurx_afe")
         totals  = node_capacitance(devices)
         between = coupling(devices)
         edges   = edge_fingers(devices)

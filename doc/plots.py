@@ -52,10 +52,10 @@ def caption(figure, text):
 
 def afe_netlist(run):
     folder    = Path(run) / "netlists"
-    schematic = (folder / "afe.schematic.spice").is_file()
-    extracted = (folder / "afe.spice").is_file()
+    schematic = (folder / "brurx_afe.schematic.spice").is_file()
+    extracted = (folder / "brurx_afe.spice").is_file()
     if schematic == extracted:
-        raise PlotError(f"{folder}: expected one of afe.spice and afe.schematic.spice")
+        raise PlotError(f"{folder}: expected one of brurx_afe.spice and brurx_afe.schematic.spice")
     return "extracted afe" if extracted else "schematic afe"
 
 

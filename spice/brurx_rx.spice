@@ -8,10 +8,10 @@
 * Analog path
 * ------------------------------------------------------------------------------
 
-xbias     iref nbias vdd vss                              bias
-xafe      inp inn tiap tian lap lan nbias vdd vss         afe
-xslicer   lap lan clk_sample q qb vdd vss                 slicer
-xinjector inp inn tx_data test_en nbias vdd vss           injector
+xbias     iref nbias vdd vss                              brurx_bias
+xafe      inp inn tiap tian lap lan nbias vdd vss         brurx_afe
+xslicer   lap lan clk_sample q qb vdd vss                 brurx_slicer
+xinjector inp inn tx_data test_en nbias vdd vss           brurx_injector
 xwiring   inp inn lap lan clk_sample nbias iref vss       brurx_wiring
 
 * ------------------------------------------------------------------------------

@@ -8,12 +8,12 @@ import unittest
 from benches.command import full_overlap, measured
 from benches.waveform import MeasureError
 
-NETLIST = """.subckt afe inp inn
+NETLIST = """.subckt brurx_afe inp inn
 X0 tiap inp vss vss sg13_lv_nmos w=3u l=0.13u pre_layout=0
 X1 tian inn vss vss sg13_lv_nmos w=3u l=0.13u PRE_LAYOUT = 0
 X2 vss vss vss rppd l=14u w=1u
 X3 out in vss vss sg13_lv_nmos w=1u l=0.13u pre_layout=10
-.ends afe
+.ends brurx_afe
 """
 
 
@@ -31,7 +31,7 @@ class FullOverlap(unittest.TestCase):
         self.assertIn("X2 vss vss vss rppd l=14u w=1u", text)
 
     def test_schematic_netlist_sets_none(self):
-        self.assertEqual(full_overlap(".subckt tia in out\nXM1 out in vss vss sg13_lv_nmos w=12u\n.ends\n")[1], 0)
+        self.assertEqual(full_overlap(".subckt brurx_tia in out\nXM1 out in vss vss sg13_lv_nmos w=12u\n.ends\n")[1], 0)
 
 
 class Measured(unittest.TestCase):

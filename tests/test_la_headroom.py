@@ -9,7 +9,7 @@ from benches.netlist import flatten, parse, value
 from benches.waveform import MeasureError
 
 HIERARCHY = """* schematic
-.subckt la inp inn outp outn nbias vdd vss
+.subckt brurx_la inp inn outp outn nbias vdd vss
 XR1 vdd stage1_n vss rppd w=1e-6 l=3e-6 m=1 b=0
 XM1 stage1_n inp tail1 vss sg13_lv_nmos w=50u l=0.35u ng=10 m=1
 XM2 stage1_p inn tail1 vss sg13_lv_nmos w=50u l=0.35u ng=10 m=1
@@ -17,19 +17,19 @@ XMtail1 tail1 nbias vss vss sg13_lv_nmos w=120u l=1u ng=60 m=1
 XM3 outn stage1_p tail2 vss sg13_lv_nmos w=28u l=0.25u ng=7 m=1
 XM4 outp stage1_n tail2 vss sg13_lv_nmos w=28u l=0.25u ng=7 m=1
 XMtail2 tail2 nbias vss vss sg13_lv_nmos w=60u l=1u ng=30 m=1
-.ends la
-.subckt tia in out nbias vdd vss
+.ends brurx_la
+.subckt brurx_tia in out nbias vdd vss
 XM3 in nbias vss vss sg13_lv_nmos w=10u l=1u ng=5 m=1
-.ends tia
-.subckt afe inp inn tiap tian outp outn nbias vdd vss
-xtiap inp tiap nbias vdd vss tia
-xtian inn tian nbias vdd vss tia
-xla tiap tian outp outn nbias vdd vss la
-.ends afe
+.ends brurx_tia
+.subckt brurx_afe inp inn tiap tian outp outn nbias vdd vss
+xtiap inp tiap nbias vdd vss brurx_tia
+xtian inn tian nbias vdd vss brurx_tia
+xla tiap tian outp outn nbias vdd vss brurx_la
+.ends brurx_afe
 """
 
 FLAT = """* extracted
-.subckt afe inp inn tiap tian outp outn nbias vdd vss
+.subckt brurx_afe inp inn tiap tian outp outn nbias vdd vss
 X0 inp nbias vss vss sg13_lv_nmos w=2u l=1u
 X1 xla_stage1_n tiap xla_tail1 vss sg13_lv_nmos w=5u l=0.35u
 X2 xla_tail1 tian xla_stage1_p vss sg13_lv_nmos w=5u l=0.35u
@@ -45,7 +45,7 @@ C0 xla_tail1 vss 3.2f
 
 
 def found_in(text):
-    return la_headroom.tails(flatten(parse(text), "afe"))
+    return la_headroom.tails(flatten(parse(text), "brurx_afe"))
 
 
 class Tails(unittest.TestCase):
@@ -80,7 +80,7 @@ class Tails(unittest.TestCase):
 
     def test_missing_core_fails(self):
         with self.assertRaises(MeasureError):
-            found_in(FLAT.replace(".subckt afe", ".subckt core"))
+            found_in(FLAT.replace(".subckt brurx_afe", ".subckt core"))
 
 
 class Headroom(unittest.TestCase):

@@ -135,27 +135,27 @@ class BathtubPoints(Folder):
 class Netlists(Folder):
 
     def test_extracted(self):
-        self.write("run/netlists/afe.spice", "* afe\n")
+        self.write("run/netlists/brurx_afe.spice", "* afe\n")
         self.assertEqual(plots.afe_netlist(self.path / "run"), "extracted afe")
 
     def test_schematic(self):
-        self.write("run/netlists/afe.schematic.spice", "* afe\n")
+        self.write("run/netlists/brurx_afe.schematic.spice", "* afe\n")
         self.assertEqual(plots.afe_netlist(self.path / "run"), "schematic afe")
 
     def test_neither(self):
-        self.write("run/netlists/bias.schematic.spice", "* bias\n")
+        self.write("run/netlists/brurx_bias.schematic.spice", "* bias\n")
         with self.assertRaises(plots.PlotError):
             plots.afe_netlist(self.path / "run")
 
     def test_both(self):
-        self.write("run/netlists/afe.spice", "* afe\n")
-        self.write("run/netlists/afe.schematic.spice", "* afe\n")
+        self.write("run/netlists/brurx_afe.spice", "* afe\n")
+        self.write("run/netlists/brurx_afe.schematic.spice", "* afe\n")
         with self.assertRaises(plots.PlotError):
             plots.afe_netlist(self.path / "run")
 
     def test_mixed_runs(self):
-        self.write("first/netlists/afe.spice", "* afe\n")
-        self.write("second/netlists/afe.schematic.spice", "* afe\n")
+        self.write("first/netlists/brurx_afe.spice", "* afe\n")
+        self.write("second/netlists/brurx_afe.schematic.spice", "* afe\n")
         with self.assertRaises(plots.PlotError):
             plots.one_netlist([self.path / "first", self.path / "second"])
         with self.assertRaises(plots.PlotError):

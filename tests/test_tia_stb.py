@@ -10,20 +10,20 @@ from pathlib import Path
 from benches import tia_stb
 
 TIA = """* cells
-.subckt tia in out nbias vdd vss
+.subckt brurx_tia in out nbias vdd vss
 XM1 out in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XM2 out in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XR1 in out vss rppd w=0.5e-6 l=7.7e-6 m=1 b=0
 XM3 in nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 m=1
-.ends tia
-.subckt afe inp inn tiap tian outp outn nbias vdd vss
-xtiap inp tiap nbias vdd vss tia
-xtian inn tian nbias vdd vss tia
-.ends afe
+.ends brurx_tia
+.subckt brurx_afe inp inn tiap tian outp outn nbias vdd vss
+xtiap inp tiap nbias vdd vss brurx_tia
+xtian inn tian nbias vdd vss brurx_tia
+.ends brurx_afe
 """
 
 FLAT = """* extracted
-.subckt afe inp inn tiap tian outp outn nbias vdd vss
+.subckt brurx_afe inp inn tiap tian outp outn nbias vdd vss
 X0 tiap inp vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 X1 tian inn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 X2 tiap inp vss rppd w=0.5u l=7.5u
@@ -145,20 +145,20 @@ class LoopBreak(unittest.TestCase):
 
     def test_hierarchy_opens_rail_p_only(self):
         text = tia_stb.open_loop_subckt(TIA)
-        self.assertIn(".subckt tia_open in out nbias vdd vss feedback", text)
+        self.assertIn(".subckt brurx_tia_open in out nbias vdd vss feedback", text)
         self.assertIn("xr1 in feedback vss rppd", text)
         self.assertIn("xm1 out in vss vss", text)
         self.assertIn("xm3 in nbias vss vss", text)
-        self.assertIn(".subckt afe_open inp inn tiap tian outp outn nbias vdd vss feedback", text)
-        self.assertIn("xtiap inp tiap nbias vdd vss feedback tia_open", text)
-        self.assertIn("xtian inn tian nbias vdd vss tia\n", text)
+        self.assertIn(".subckt brurx_afe_open inp inn tiap tian outp outn nbias vdd vss feedback", text)
+        self.assertIn("xtiap inp tiap nbias vdd vss feedback brurx_tia_open", text)
+        self.assertIn("xtian inn tian nbias vdd vss brurx_tia\n", text)
 
     def test_flat_core_opens_in_place(self):
         text = tia_stb.open_loop_subckt(FLAT)
         self.assertIn("x2 feedback inp vss rppd", text)
         self.assertIn("x3 inn tian vss rppd", text)
         self.assertIn("x4 vss vss vss rppd", text)
-        self.assertNotIn("tia_open", text)
+        self.assertNotIn("brurx_tia_open", text)
 
     def test_missing_resistor_fails(self):
         with self.assertRaises(tia_stb.MeasureError):
@@ -175,7 +175,7 @@ class LoopBreak(unittest.TestCase):
 
     def test_missing_subckt_fails(self):
         with self.assertRaises(tia_stb.MeasureError):
-            tia_stb.open_loop_subckt(TIA.replace("afe", "core"))
+            tia_stb.open_loop_subckt(TIA.replace("brurx_afe", "core"))
 
 
 class Reader(unittest.TestCase):

@@ -9,7 +9,7 @@ from benches.netlist import flatten, parse
 from benches.waveform import MeasureError
 
 FLAT = """* extracted
-.subckt afe inp inn tiap tian outp outn nbias vdd vss
+.subckt brurx_afe inp inn tiap tian outp outn nbias vdd vss
 X0 tiap inp vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 C0 inp vss 2f
 C1 inp nbias 0.5f
@@ -21,7 +21,7 @@ X9 inn vss cparasitic c=3f
 
 
 def totals(text):
-    return wiring.node_capacitance(flatten(parse(text), "afe"))
+    return wiring.node_capacitance(flatten(parse(text), "brurx_afe"))
 
 
 class NodeCapacitance(unittest.TestCase):
@@ -39,17 +39,17 @@ class NodeCapacitance(unittest.TestCase):
         self.assertAlmostEqual(found["tian"], 1.5, places=9)
 
     def test_no_capacitor_reads_zero(self):
-        found = totals(".subckt afe inp inn tiap tian outp outn nbias vdd vss\nX0 tiap inp vss vss sg13_lv_nmos w=3u l=0.13u\n.ends\n")
+        found = totals(".subckt brurx_afe inp inn tiap tian outp outn nbias vdd vss\nX0 tiap inp vss vss sg13_lv_nmos w=3u l=0.13u\n.ends\n")
         self.assertEqual(set(found.values()), {0.0})
 
     def test_coupling_in_either_order(self):
-        devices = flatten(parse(FLAT.replace("C1 inp nbias 0.5f", "C1 inp nbias 0.5f\nC5 nbias inp 0.25f")), "afe")
+        devices = flatten(parse(FLAT.replace("C1 inp nbias 0.5f", "C1 inp nbias 0.5f\nC5 nbias inp 0.25f")), "brurx_afe")
         found = wiring.coupling(devices)
         self.assertAlmostEqual(found[("inp", "nbias")], 0.75, places=9)
         self.assertAlmostEqual(found[("inn", "nbias")], 0.0, places=9)
 
     def test_coupling_between_the_rails(self):
-        devices = flatten(parse(FLAT.replace("C1 inp nbias 0.5f", "C1 inp nbias 0.5f\nC6 inn inp 0.4f\nC7 tian tiap 0.2f")), "afe")
+        devices = flatten(parse(FLAT.replace("C1 inp nbias 0.5f", "C1 inp nbias 0.5f\nC6 inn inp 0.4f\nC7 tian tiap 0.2f")), "brurx_afe")
         found = wiring.coupling(devices)
         self.assertAlmostEqual(found[("inp", "inn")], 0.4, places=9)
         self.assertAlmostEqual(found[("tiap", "tian")], 1.7, places=9)
@@ -64,7 +64,7 @@ class NodeCapacitance(unittest.TestCase):
 
     def test_missing_core_fails(self):
         with self.assertRaises(MeasureError):
-            totals(FLAT.replace(".subckt afe", ".subckt core"))
+            totals(FLAT.replace(".subckt brurx_afe", ".subckt core"))
 
 
 # ------------------------------------------------------------------------------
@@ -75,7 +75,7 @@ class NodeCapacitance(unittest.TestCase):
 
 SHARED = "ad=0.57p pd=3.38u as=0.57p ps=3.38u"
 ROW = f"""* extracted
-.subckt afe inp inn tiap tian outp outn nbias vdd vss
+.subckt brurx_afe inp inn tiap tian outp outn nbias vdd vss
 X0 vss vss vss vss sg13_lv_nmos ad=1.02p pd=6.68u as=0 ps=0 w=3u l=0.13u pre_layout=0
 X1 tiap inp vss vss sg13_lv_nmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=3u l=0.13u pre_layout=0
 X2 vss inp tiap vss sg13_lv_nmos {SHARED} w=3u l=0.13u pre_layout=0
@@ -92,7 +92,7 @@ NMOS_ONLY = [("tia_nmos", "sg13_lv_nmos", "inp", "inn")]
 
 
 def edges(text):
-    return wiring.edge_fingers(flatten(parse(text), "afe"), NMOS_ONLY)
+    return wiring.edge_fingers(flatten(parse(text), "brurx_afe"), NMOS_ONLY)
 
 
 def swap_rails(text):
@@ -114,7 +114,7 @@ class EdgeFingers(unittest.TestCase):
         self.assertEqual(edges(text)["tia_nmos_edge_n"], 0)
 
     def test_every_matched_device(self):
-        found = wiring.edge_fingers(flatten(parse(TIA_AND_PAIR), "afe"))
+        found = wiring.edge_fingers(flatten(parse(TIA_AND_PAIR), "brurx_afe"))
         self.assertEqual(found["tia_pmos_edge_p"], 1)
         self.assertEqual(found["tia_pmos_edge_n"], 0)
         self.assertEqual(found["pair1_edge_p"], 0)
@@ -144,7 +144,7 @@ class EdgeFingers(unittest.TestCase):
 
     def test_schematic_device_fails(self):
         with self.assertRaises(MeasureError):
-            edges(".subckt afe inp inn tiap tian outp outn nbias vdd vss\n"
+            edges(".subckt brurx_afe inp inn tiap tian outp outn nbias vdd vss\n"
                   "X0 tiap inp vss vss sg13_lv_nmos w=12u l=0.13u ng=4\n"
                   "X1 tian inn vss vss sg13_lv_nmos w=12u l=0.13u ng=4\n.ends\n")
 
@@ -158,7 +158,7 @@ class EdgeFingers(unittest.TestCase):
 
 
 TIA_AND_PAIR = f"""* extracted
-.subckt afe inp inn tiap tian outp outn nbias vdd vss
+.subckt brurx_afe inp inn tiap tian outp outn nbias vdd vss
 X0 tiap inp vss vss sg13_lv_nmos {SHARED} w=3u l=0.13u
 X1 tian inn vss vss sg13_lv_nmos {SHARED} w=3u l=0.13u
 X2 tiap inp vdd vdd sg13_lv_pmos ad=0.855p pd=4.88u as=1.53p ps=9.68u w=4.5u l=0.13u

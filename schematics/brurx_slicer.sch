@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {slicer.sch  StrongARM latch and NAND SR latch} -220 -420 0 0 0.4 0.4 {}
+T {brurx_slicer.sch  StrongARM latch and NAND SR latch} -220 -420 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -200 -340 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -200 -310 0 0 {name=p2 lab=inn}
 C {devices/iopin.sym} -200 -280 0 0 {name=p3 lab=clk}

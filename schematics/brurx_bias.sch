@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias.sch  NMOS mirror reference from iref} -220 -320 0 0 0.4 0.4 {}
+T {brurx_bias.sch  NMOS mirror reference from iref} -220 -320 0 0 0.4 0.4 {}
 T {two 2u/1u fingers at 10 uA each set the mirror unit;
 L of 1u keeps the copies matched and their output resistance high} 60 -60 0 0 0.2 0.2 {}
 T {1.3 kOhm with the mirror gates filters the kick of the latch

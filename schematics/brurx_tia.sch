@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tia.sch  shunt-feedback inverter TIA with common-mode sink} -220 -320 0 0 0.4 0.4 {}
+T {brurx_tia.sch  shunt-feedback inverter TIA with common-mode sink} -220 -320 0 0 0.4 0.4 {}
 T {three times the NMOS width centres the trip point, unskewed} 60 -140 0 0 0.2 0.2 {}
 T {about 0.4 mA at tt, small so that the Cgd
 across Rf stays near 21 fF} 60 20 0 0 0.2 0.2 {}

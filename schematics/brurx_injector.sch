@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {injector.sch  steered test current sink} -220 -420 0 0 0.4 0.4 {}
+T {brurx_injector.sch  steered test current sink} -220 -420 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -200 -340 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -200 -310 0 0 {name=p2 lab=outn}
 C {devices/iopin.sym} -200 -280 0 0 {name=p3 lab=data}

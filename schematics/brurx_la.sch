@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {la.sch  two-stage resistively loaded limiting amplifier} -220 -320 0 0 0.4 0.4 {}
+T {brurx_la.sch  two-stage resistively loaded limiting amplifier} -220 -320 0 0 0.4 0.4 {}
 T {stage 1, gain about 3} -20 -80 0 0 0.2 0.2 {}
 T {850 Ohm loads drop about 0.26 V, as much as the stage-2 tail can give away at ss} 70 20 0 0 0.2 0.2 {}
 T {L of 0.35u lowers the threshold about 0.1 V at ss_cold
