@@ -29,25 +29,31 @@ build/netlist/%.spice: schematics/%.sch
 .NOTPARALLEL: netlists
 
 # ------------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ------------------------------------------------------------------------------
-# Magic runs inside build/layout, where it leaves its generated cells, and
-# extblock.py adds the EXTBlock that Magic leaves off rppd.
+# Each block's Magic script runs in a folder of its own under build/layout,
+# where Magic leaves its generated cells, and writes the GDS and the LEF of
+# brurx_BLOCK there. extblock.py adds the EXTBlock that Magic leaves off rppd,
+# in the blocks that have rppd.
 
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+BLOCKS     := $(filter-out paint,$(basename $(notdir $(wildcard layout/*.tcl))))
+RESISTORS  := afe bias
 
-layout: build/layout/brurx_afe.gds
+layout: $(foreach block,$(BLOCKS),build/layout/brurx_$(block).gds build/layout/brurx_$(block).lef)
 
-build/layout/brurx_afe.gds: layout/afe.tcl layout/extblock.py
-	@rm -rf build/layout
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../layout/afe.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
-	@test -s build/layout/brurx_afe_magic.gds || { cat build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py build/layout/brurx_afe_magic.gds $@
+build/layout/brurx_%.gds build/layout/brurx_%.lef: layout/%.tcl layout/paint.tcl layout/extblock.py
+	@rm -rf build/layout/$*
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s build/layout/$*/brurx_$*_magic.gds || { cat build/layout/$*/magic.log; exit 1; }
+	@test -s build/layout/$*/brurx_$*.lef || { cat build/layout/$*/magic.log; exit 1; }
+	$(if $(filter $*,$(RESISTORS)),$(PYTHON_EXE) layout/extblock.py build/layout/$*/brurx_$*_magic.gds build/layout/brurx_$*.gds,cp build/layout/$*/brurx_$*_magic.gds build/layout/brurx_$*.gds)
+	cp build/layout/$*/brurx_$*.lef build/layout/brurx_$*.lef
 
-layout-png: build/layout/brurx_afe.gds layout/render.py
+layout-png: layout layout/render.py
 	$(PYTHON_EXE) layout/render.py build/layout/brurx_afe.gds doc/afe_layout.png
 
 # ------------------------------------------------------------------------------

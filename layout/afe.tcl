@@ -443,6 +443,5 @@ snap internal
 box values 0 0 0 0
 load brurx_afe
 core
-select top cell
-gds write brurx_afe_magic.gds
+write_views brurx_afe {inp inn tiap tian outp outn nbias vdd vss}
 quit -noprompt

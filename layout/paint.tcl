@@ -365,3 +365,28 @@ proc resistor {name w l x y} {
     }
     return $ends
 }
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+# Every label becomes a port first, so inner labels that benches probe are
+# taken out again before the LEF is written. The GDS is written before the
+# LEF, with the ports in place.
+
+proc write_views {cell ports} {
+    select top cell
+    port makeall
+    set index [port first]
+    set inner {}
+    while {$index >= 0} {
+        set name [port $index name]
+        if {$name ni $ports} { lappend inner $name }
+        set index [port $index next]
+    }
+    foreach name [lsort -unique $inner] { port $name remove }
+    foreach name $ports {
+        if {![port $name exists]} { error "$cell has no label for its port $name" }
+    }
+    gds write ${cell}_magic.gds
+    lef write ${cell}.lef -hide
+}
