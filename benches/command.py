@@ -10,7 +10,8 @@ from pathlib import Path
 
 from benches.waveform import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT     = Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def environment():
@@ -19,6 +20,17 @@ def environment():
         return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
         raise MeasureError(f"{missing.args[0]} is not set") from None
+
+
+def stdcell_spice():
+    """The kit's standard-cell SPICE, for the clock inverters and flops of brurx_rx."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MeasureError("PDK_ROOT is not set")
+    path = Path(pdk) / STDCELLS
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    return path
 
 
 def run_ngspice(folder, name, text):
@@ -88,6 +100,22 @@ xwiring   inp inn lap lan clk nbias iref 0                brurx_wiring"""
 def full_overlap(netlist_text):
     """The netlist with every pre_layout = 0 set to 1, and the count of devices set."""
     return re.subn(r"\bpre_layout\s*=\s*0\b", "pre_layout=1", netlist_text, flags=re.IGNORECASE)
+
+
+def transistor_count(netlist_text):
+    """MOS instances of the kit in a netlist."""
+    return len(re.findall(r"^\s*[xm]\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b", netlist_text, re.MULTILINE | re.IGNORECASE))
+
+
+def bound_netlist(folder, netlist):
+    """Writes the full-overlap netlist into folder; fails unless every transistor was set, so every block is extracted."""
+    text, devices = full_overlap(Path(netlist).read_text())
+    transistors = transistor_count(text)
+    if devices == 0 or devices != transistors:
+        raise MeasureError(f"the bound set {devices} of {transistors} transistors, so not every block is extracted")
+    bound = Path(folder) / "cells_full_overlap.spice"
+    bound.write_text(text)
+    return bound, devices
 
 
 def measured(log, names):

@@ -3,9 +3,8 @@
 # ==============================================================================
 
 import sys
-from pathlib import Path
 
-from benches.command import ROOT, environment, full_overlap, measured, run_ngspice
+from benches.command import ROOT, bound_netlist, environment, measured, run_ngspice
 from benches.waveform import MeasureError
 
 FIGURES = ["zt_db", "bw_mhz", "noise_ua"]
@@ -25,9 +24,7 @@ def deck(header, netlist):
 def main():
     try:
         folder, header, netlist = environment()
-        text, devices = full_overlap(Path(netlist).read_text())
-        bound = folder / "cells_full_overlap.spice"
-        bound.write_text(text)
+        bound, devices = bound_netlist(folder, netlist)
         values = measured(run_ngspice(folder, "tia_full_overlap", deck(header, bound)), FIGURES)
     except (MeasureError, OSError) as error:
         print(f"tia_full_overlap: {error}", file=sys.stderr)

@@ -216,8 +216,8 @@ proc mos_row {row type w l x y strap strap_y groups source drains gates {outer {
 # ------------------------------------------------------------------------------
 # Common-centroid rows
 # ------------------------------------------------------------------------------
-# One generated device of 2 n + 2 fingers on one continuous diffusion. The
-# outer fingers are dummies, and the n pairs between them are listed in
+# One generated device of 2 n + 2 d fingers on one continuous diffusion. The
+# d outer fingers at each end are dummies, and the n pairs between them are listed in
 # "order" by rail (0 or 1). The two fingers of a pair share a drain strip, and
 # every pair starts and ends on a shared source strip, so no active finger
 # sits at a diffusion end. The generator draws no gate contacts: the poly of
@@ -238,9 +238,10 @@ proc poly_head {x1 x2 edge side} {
     return $cy
 }
 
-proc cc_row {row type w l cover x y order source drains gates sides over gate_tracks strap strap_y} {
+proc cc_row {row type w l cover x y order source drains gates sides over gate_tracks strap strap_y
+        {dummies 1}} {
     set pitch [expr {$l + $::finger_space}]
-    set nf    [expr {2 * [llength $order] + 2}]
+    set nf    [expr {2 * [llength $order] + 2 * $dummies}]
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$type $row w $w l $l nf $nf guard 0 \
         conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 \
@@ -262,16 +263,18 @@ proc cc_row {row type w l cover x y order source drains gates sides over gate_tr
     set head    [expr {max($l, 0.3) / 2.0}]
 
     # Dummies
-    foreach j [list 0 [expr {$nf - 1}]] {
-        set fx   [expr {$x + ($j + 0.5 - $nf / 2.0) * $pitch}]
-        set edge [expr {$y + $strap * $w / 2.0}]
-        set cy   [poly_head [expr {$fx - $head}] [expr {$fx + $head}] $edge $strap]
-        set far  [expr {$on_rail ? $strap_y : $cy + $strap * 0.13}]
-        rect metal1 [expr {$fx - $pitch / 2.0 - 0.13}] $y [expr {$fx + $pitch / 2.0 + 0.13}] $far
+    set edge [expr {$y + $strap * $w / 2.0}]
+    foreach first [list 0 [expr {$nf - $dummies}]] {
+        set left  [expr {$x + ($first + 0.5 - $nf / 2.0) * $pitch - $head}]
+        set right [expr {$x + ($first + $dummies - 0.5 - $nf / 2.0) * $pitch + $head}]
+        set cy    [poly_head $left $right $edge $strap]
+        set far [expr {$on_rail ? $strap_y : $cy + $strap * 0.13}]
+        rect metal1 [expr {[strip_x $x $l $nf $first] - 0.13}] $y \
+            [expr {[strip_x $x $l $nf [expr {$first + $dummies}]] + 0.13}] $far
     }
 
     # Sources
-    for {set i 1} {$i < $nf} {incr i 2} {
+    for {set i $dummies} {$i <= $nf - $dummies} {incr i 2} {
         set sx [strip_x $x $l $nf $i]
         if {$on_rail} {
             rect metal1 [expr {$sx - 0.13}] $y [expr {$sx + 0.13}] $strap_y
@@ -284,7 +287,7 @@ proc cc_row {row type w l cover x y order source drains gates sides over gate_tr
     # Drains and gates
     set pair 0
     foreach rail $order {
-        set dx    [strip_x $x $l $nf [expr {2 * $pair + 2}]]
+        set dx    [strip_x $x $l $nf [expr {$dummies + 2 * $pair + 1}]]
         set drain [lindex $drains $rail]
         set gate  [lindex $gates $rail]
         set side  [lindex $sides $rail]

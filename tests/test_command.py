@@ -3,9 +3,11 @@
 # ==============================================================================
 
 import re
+import tempfile
 import unittest
+from pathlib import Path
 
-from benches.command import full_overlap, measured
+from benches.command import bound_netlist, full_overlap, measured, transistor_count
 from benches.waveform import MeasureError
 
 NETLIST = """.subckt brurx_afe inp inn
@@ -32,6 +34,40 @@ class FullOverlap(unittest.TestCase):
 
     def test_schematic_netlist_sets_none(self):
         self.assertEqual(full_overlap(".subckt brurx_tia in out\nXM1 out in vss vss sg13_lv_nmos w=12u\n.ends\n")[1], 0)
+
+
+class Bound(unittest.TestCase):
+
+    def write(self, folder, text):
+        path = Path(folder) / "cells.spice"
+        path.write_text(text)
+        return path
+
+    def test_count_of_transistors(self):
+        self.assertEqual(transistor_count(NETLIST), 3)
+        self.assertEqual(transistor_count("XM1 d g s b sg13_lv_pmos w=1u\n* X9 d g s b sg13_lv_nmos\n"), 1)
+
+    def test_every_transistor_extracted_passes(self):
+        text = NETLIST.replace("pre_layout=10", "pre_layout=0")
+        with tempfile.TemporaryDirectory() as folder:
+            bound, devices = bound_netlist(folder, self.write(folder, text))
+            self.assertEqual(devices, 3)
+            self.assertNotIn("pre_layout=0", bound.read_text())
+
+    def test_a_schematic_block_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                bound_netlist(folder, self.write(folder, NETLIST))
+
+    def test_no_extracted_block_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                bound_netlist(folder, self.write(folder, ".subckt x a\nX1 a a a a rppd l=1u w=1u\n.ends\n"))
+
+    def test_missing_netlist_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(OSError):
+                bound_netlist(folder, Path(folder) / "cells.spice")
 
 
 class Measured(unittest.TestCase):
