@@ -41,8 +41,7 @@ def conditions(text, light):
 
 
 def body(folder, name):
-    """The bench body with $ROOT read in; a file that d_cosim loads is linked into folder, since ngspice lowers
-    the case of the paths in sim_args."""
+    """The bench body with $ROOT read in, each file that it loads linked into folder."""
     text = (BENCHES / f"{name}.inc").read_text()
     for index, path in enumerate(re.findall(r'"\$ROOT/([^"]+)"', text)):
         target = ROOT / path

@@ -64,7 +64,7 @@ aout      [logic_pass logic_error7 logic_error6 logic_error5 logic_error4
 .model clock_bridge   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={bridge_delay} fall_delay={bridge_delay}
 .model data_bridge    adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay={bridge_delay} fall_delay={bridge_delay}
 .model output_bridge  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
-.model selftest_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/selftest/brurx_selftest.vvp"] delay={bridge_delay}
+.model selftest_logic d_cosim simulation="$ROOT/build/selftest/brurx_selftest_cosim.so" delay={bridge_delay}
 
 * ------------------------------------------------------------------------------
 * Run

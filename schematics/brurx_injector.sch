@@ -19,20 +19,21 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l3 lab=nbias}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l4 lab=vss}
 T {mirror of the bias diode for 8 uA, L of 1u as the mirror unit,
 1.58u rather than 1.6u centres the corner spread in 14.4 to 17.6 uA} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 170 0 0 {name=l5 lab=outp}
 C {devices/lab_pin.sym} -180 230 0 0 {name=l6 lab=sink}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l7 lab=steer_p}
 C {devices/lab_pin.sym} -180 200 0 0 {name=l8 lab=vss}
 T {switch to outp, 2u keeps the sink drain within 0.1 V
-of the diode at ss_cold, about 2 fF on the TIA input} -160 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+of the diode at ss_cold, two fingers on one drain strip
+halve the junction on the TIA input} -160 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l10 lab=sink}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l11 lab=steer_n}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l12 lab=vss}
 T {matched to M2} 240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l14 lab=sink}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l15 lab=en_n}
@@ -113,18 +114,3 @@ C {devices/lab_pin.sym} 2320 130 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 2280 100 0 0 {name=l63 lab=data}
 C {devices/lab_pin.sym} 2320 100 0 0 {name=l64 lab=vss}
 T {matched to M12} 2340 80 0 0 0.2 0.2 {}
-T {estimated wire loads} -200 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 700 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -200 670 0 0 {name=l65 lab=outp}
-C {devices/lab_pin.sym} -200 730 0 0 {name=l66 lab=vss}
-T {routing to the TIA inputs} -180 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -50 700 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -50 670 0 0 {name=l67 lab=outn}
-C {devices/lab_pin.sym} -50 730 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 700 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 100 670 0 0 {name=l69 lab=sink}
-C {devices/lab_pin.sym} 100 730 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 250 700 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 250 670 0 0 {name=l71 lab=nbias}
-C {devices/lab_pin.sym} 250 730 0 0 {name=l72 lab=vss}
-T {nbias routing} 270 690 0 0 0.2 0.2 {}

@@ -50,7 +50,7 @@ class Body(unittest.TestCase):
 
     def test_cosim_file_is_linked(self):
         with tempfile.TemporaryDirectory() as folder:
-            target = ROOT / "build" / "selftest" / "brurx_selftest.vvp"
+            target = ROOT / "build" / "selftest" / "brurx_selftest_cosim.so"
             if not target.is_file():
                 with self.assertRaises(MeasureError):
                     full_overlap.body(Path(folder), "selftest")
@@ -58,8 +58,8 @@ class Body(unittest.TestCase):
             copy = full_overlap.body(Path(folder), "selftest")
             text = copy.read_text()
             self.assertNotIn("$ROOT", text)
-            self.assertIn('"./cosim0.vvp"', text)
-            self.assertEqual((Path(folder) / "cosim0.vvp").resolve(), target.resolve())
+            self.assertIn('"./cosim0.so"', text)
+            self.assertEqual((Path(folder) / "cosim0.so").resolve(), target.resolve())
 
     def test_missing_body_fails(self):
         with tempfile.TemporaryDirectory() as folder:
