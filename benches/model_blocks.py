@@ -48,7 +48,7 @@ def front_end(header, netlist):
     text = dark_front_end(header, netlist, "xafe      inp inn tiap tian lap lan nbias vdd 0           brurx_afe")
     text = rewired(text, "xdiodep", "xdiodep   inp 0 lightp                                    photodiode")
     text = rewired(text, "xdioden", "xdioden   inn 0 lightn                                    photodiode")
-    return rewired(text, "xinjector", "xinjector sensep sensen tx_data test_en nbias vdd 0       injector")
+    return rewired(text, "xinjector", "xinjector sensep sensen tx_data test_en nbias vdd 0       brurx_injector")
 
 
 def port_runs():

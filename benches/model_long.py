@@ -38,6 +38,8 @@ BATHTUB_AT       = 8e-6
 # One run
 # ------------------------------------------------------------------------------
 # Each run works in a folder of its own with the parameter file of its corner.
+# MODEL_BITS, where set, replaces the bit count of every run for a quick
+# check, and its record is not one to keep.
 
 def one_run(job):
     corner, sweep, value, current, phase, bits, seed, parameters, folder = job
@@ -55,6 +57,8 @@ def one_run(job):
 
 def run_all(jobs):
     workers = int(os.environ.get("MODEL_JOBS", "4"))
+    if os.environ.get("MODEL_BITS"):
+        jobs = [job[:5] + (int(os.environ["MODEL_BITS"]),) + job[6:] for job in jobs]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one_run, jobs))
 
@@ -124,7 +128,11 @@ def header(title, command):
             f" current.\n"
             f"# Differential offset {OFFSET * 1e6:.1f} uA favouring ones, against ipp/2 of signal at the"
             f" decision. Noise from .noise\n"
-            f"# of the corner drawn once a decision, fixed seeds, the first {SKIP} bits skipped.\n")
+            f"# of the corner drawn once a decision, fixed seeds, the first {SKIP} bits skipped. The clock"
+            f" rises 0.875 ns\n"
+            f"# after each bit starts, as in channel_prbs, and the model decides its clock-to-sample delay"
+            f" later, timed\n"
+            f"# on the clock chain and slicer of each corner on the full-overlap bound.\n")
 
 
 def long_prbs(runs, target):

@@ -160,3 +160,33 @@ def error_count(sent, received, skip, latencies=range(1, 7)):
         if best is None or errors < best[0]:
             best = (errors, latency)
     return best[0], best[1], len(sent) - skip
+
+
+# ------------------------------------------------------------------------------
+# Amplitude of a sine on any grid
+# ------------------------------------------------------------------------------
+# Icarus rounds the record's spacing to its time precision, so a record of a
+# sine near 1 GHz spans no whole number of periods. Sine, cosine and offset
+# are fitted by least squares at the record's own times.
+
+def fitted_amplitude(times, values, frequency):
+    count = len(times)
+    if count < 8 or count != len(values):
+        raise MeasureError("too few points for a sine")
+    if not frequency > 0 or (times[-1] - times[0]) * frequency < 1:
+        raise MeasureError("the record spans less than one period")
+    rows = [(math.sin(2 * math.pi * frequency * time), math.cos(2 * math.pi * frequency * time), 1.0)
+            for time in times]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(3)]
+              + [sum(row[i] * value for row, value in zip(rows, values))] for i in range(3)]
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda row: abs(normal[row][column]))
+        if abs(normal[pivot][column]) < 1e-9 * count:
+            raise MeasureError("the record cannot tell a sine from its offset")
+        normal[column], normal[pivot] = normal[pivot], normal[column]
+        for row in range(3):
+            if row != column:
+                factor = normal[row][column] / normal[column][column]
+                normal[row] = [a - factor * b for a, b in zip(normal[row], normal[column])]
+    sine, cosine = (normal[index][3] / normal[index][index] for index in range(2))
+    return math.hypot(sine, cosine)

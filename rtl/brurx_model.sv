@@ -4,9 +4,9 @@
 
 `timescale 1ns/1ps
 
-// The defaults are the block figures of the model bench at tt on the extracted
-// core, and the delays of the selftest bench at tt. A chip simulation at
-// another corner sets the figures of that corner.
+// The defaults are the figures of the model bench at tt on the extracted core,
+// and the output and test delays of the selftest bench at tt. A chip
+// simulation at another corner sets the figures of that corner.
 
 module brurx_model #(
     // TIA of each rail
@@ -16,26 +16,22 @@ module brurx_model #(
     parameter real TRANSCONDUCTANCE_N     = 6.714e-3,
     parameter real OUTPUT_CONDUCTANCE_P   = 433.5e-6,
     parameter real OUTPUT_CONDUCTANCE_N   = 433.5e-6,
-    parameter real INPUT_CAPACITANCE_P    = 170.3e-15,
-    parameter real INPUT_CAPACITANCE_N    = 172.2e-15,
-    parameter real FEEDBACK_CAPACITANCE_P = 18.70e-15,
-    parameter real FEEDBACK_CAPACITANCE_N = 18.52e-15,
-    parameter real OUTPUT_CAPACITANCE_P   = 213.5e-15,
-    parameter real OUTPUT_CAPACITANCE_N   = 214.3e-15,
+    parameter real TIA_FREQUENCY          = 1.008e9,
+    parameter real TIA_QUALITY            = 0.7262,
 
     // Limiting amplifier
     parameter real LA_GAIN                = 11.83,
-    parameter real LA_BANDWIDTH           = 965.3e6,
+    parameter real LA_BANDWIDTH           = 870.2e6,
     parameter real LA_LIMIT               = 0.7775,
 
     // Decision and test current
     parameter real OFFSET_CURRENT         = 0.0,
-    parameter real NOISE_CURRENT          = 0.1886e-6,
+    parameter real NOISE_CURRENT          = 0.1883e-6,
     parameter int  NOISE_SEED             = 1,
-    parameter real INJECTOR_CURRENT       = 16.26e-6,
+    parameter real INJECTOR_CURRENT       = 16.23e-6,
 
-    // Timing from the clock input, selftest bench at tt
-    parameter real CLOCK_TO_SAMPLE        = 321e-12,
+    // Timing from the clock input
+    parameter real CLOCK_TO_SAMPLE        = 354e-12,
     parameter real CLOCK_TO_OUTPUT        = 249e-12,
     parameter real CLOCK_TO_TEST          = 229e-12,
 
@@ -61,14 +57,17 @@ module brurx_model #(
     localparam real NANOSECOND = 1e9;
 
     // --------------------------------------------------------------------------
-    // Transimpedance and pole of one rail
+    // Transimpedance and section of one rail
     // --------------------------------------------------------------------------
     // Zt = Rf (1 - 1/(gm Rf)) a/(1+a) with a = gm/go, the low-frequency
-    // transimpedance of a shunt-feedback inverter of its own gain a.
-    // The pole is the first-order term of the TIA's denominator with Ci, Cf
-    // and Co, G (gm + go) / ((go + G)(Ci + Cf) + Cf (gm - G) + Co G). The
-    // second-order term and the zero at gm/Cf are left out, which puts the
-    // pole 6 % to 16 % below the transistors' bandwidth at the four corners.
+    // transimpedance of a shunt-feedback inverter of its own gain a. Its
+    // response in time is a second-order section of unit gain,
+    // 1 / (1 + s/(w0 Q) + s^2/w0^2), fitted to the transistors' response on
+    // the full-overlap bound. The section steps exactly for an input u held
+    // over one step. With the output y and its slope v as the state,
+    //   y[k+1] = y11 y[k] + y12 v[k] + (1 - y11) u[k]
+    //   v[k+1] = v21 y[k] + v22 v[k] - v21 u[k]
+    // from the matrix exponential of the section over STEP.
 
     function automatic real transimpedance(input real rf, input real gm, input real go);
         real a;
@@ -76,28 +75,46 @@ module brurx_model #(
         return rf * (1.0 - 1.0 / (gm * rf)) * a / (1.0 + a);
     endfunction
 
-    function automatic real pole(input real rf, input real gm, input real go,
-                                 input real ci, input real cf, input real co);
-        real g;
-        g = 1.0 / rf;
-        return g * (gm + go) / (2.0 * PI * ((go + g) * (ci + cf) + cf * (gm - g) + co * g));
+    // entry 0 to 3 gives y11, y12, v21 and v22
+    function automatic real section(input int entry, input real frequency, input real quality, input real step);
+        real omega, damping, detuning, root, cosine, sine, decay;
+        omega    = 2.0 * PI * frequency;
+        damping  = omega / (2.0 * quality);
+        detuning = omega * omega - damping * damping;
+        if (detuning > 0.0) begin
+            root   = $sqrt(detuning);
+            cosine = $cos(root * step);
+            sine   = $sin(root * step) / root;
+        end else if (detuning < 0.0) begin
+            root   = $sqrt(-detuning);
+            cosine = $cosh(root * step);
+            sine   = $sinh(root * step) / root;
+        end else begin
+            cosine = 1.0;
+            sine   = step;
+        end
+        decay = $exp(-damping * step);
+        case (entry)
+            0:       return decay * (cosine + damping * sine);
+            1:       return decay * sine;
+            2:       return -decay * omega * omega * sine;
+            default: return decay * (cosine - damping * sine);
+        endcase
     endfunction
 
     localparam real ZT_P     = transimpedance(FEEDBACK_RESISTANCE_P, TRANSCONDUCTANCE_P, OUTPUT_CONDUCTANCE_P);
     localparam real ZT_N     = transimpedance(FEEDBACK_RESISTANCE_N, TRANSCONDUCTANCE_N, OUTPUT_CONDUCTANCE_N);
     localparam real ZT       = (ZT_P + ZT_N) / 2.0;
-    localparam real POLE_P   = pole(FEEDBACK_RESISTANCE_P, TRANSCONDUCTANCE_P, OUTPUT_CONDUCTANCE_P,
-                                    INPUT_CAPACITANCE_P, FEEDBACK_CAPACITANCE_P, OUTPUT_CAPACITANCE_P);
-    localparam real POLE_N   = pole(FEEDBACK_RESISTANCE_N, TRANSCONDUCTANCE_N, OUTPUT_CONDUCTANCE_N,
-                                    INPUT_CAPACITANCE_N, FEEDBACK_CAPACITANCE_N, OUTPUT_CAPACITANCE_N);
-
-    // Each section steps exactly for an input held over one step.
-    localparam real DECAY_P  = $exp(-2.0 * PI * POLE_P * STEP);
-    localparam real DECAY_N  = $exp(-2.0 * PI * POLE_N * STEP);
+    localparam real Y11      = section(0, TIA_FREQUENCY, TIA_QUALITY, STEP);
+    localparam real Y12      = section(1, TIA_FREQUENCY, TIA_QUALITY, STEP);
+    localparam real V21      = section(2, TIA_FREQUENCY, TIA_QUALITY, STEP);
+    localparam real V22      = section(3, TIA_FREQUENCY, TIA_QUALITY, STEP);
     localparam real DECAY_LA = $exp(-2.0 * PI * LA_BANDWIDTH * STEP);
 
-    // Low-frequency delay of the two poles, for benches that centre the clock
-    localparam real GROUP_DELAY = 1.0 / (2.0 * PI * (POLE_P + POLE_N) / 2.0) + 1.0 / (2.0 * PI * LA_BANDWIDTH);
+    // Low-frequency delay of the section and the LA pole, for benches that
+    // centre the clock on the model
+    localparam real GROUP_DELAY = 1.0 / (2.0 * PI * TIA_FREQUENCY * TIA_QUALITY)
+                                  + 1.0 / (2.0 * PI * LA_BANDWIDTH);
 
     // --------------------------------------------------------------------------
     // Test current
@@ -131,8 +148,14 @@ module brurx_model #(
 
     real current_p = 0.0;
     real current_n = 0.0;
+    real target_p  = 0.0;
+    real target_n  = 0.0;
     real tia_p     = 0.0;
     real tia_n     = 0.0;
+    real slope_p   = 0.0;
+    real slope_n   = 0.0;
+    real last_p    = 0.0;
+    real last_n    = 0.0;
     real tia       = 0.0;
     real limited   = 0.0;
     real la        = 0.0;
@@ -140,8 +163,14 @@ module brurx_model #(
     always #(STEP * NANOSECOND) begin
         current_p = inp + injected_p + OFFSET_CURRENT / 2.0;
         current_n = inn + injected_n - OFFSET_CURRENT / 2.0;
-        tia_p     = ZT_P * current_p + (tia_p - ZT_P * current_p) * DECAY_P;
-        tia_n     = ZT_N * current_n + (tia_n - ZT_N * current_n) * DECAY_N;
+        target_p  = ZT_P * current_p;
+        target_n  = ZT_N * current_n;
+        last_p    = tia_p;
+        last_n    = tia_n;
+        tia_p     = Y11 * last_p + Y12 * slope_p + (1.0 - Y11) * target_p;
+        tia_n     = Y11 * last_n + Y12 * slope_n + (1.0 - Y11) * target_n;
+        slope_p   = V21 * last_p + V22 * slope_p - V21 * target_p;
+        slope_n   = V21 * last_n + V22 * slope_n - V21 * target_n;
         tia       = tia_p - tia_n;
         limited   = LA_LIMIT * $tanh(LA_GAIN * tia / LA_LIMIT);
         la        = limited + (la - limited) * DECAY_LA;

@@ -7,7 +7,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from benches.model_measure import (check_light, error_count, light_figures, read_light, read_prbs, read_sine,
+from benches.model_measure import (check_light, error_count, fitted_amplitude, light_figures, read_light, read_prbs, read_sine,
                                    sine_amplitude)
 from benches.waveform import MeasureError
 
@@ -125,6 +125,37 @@ class SineAmplitude(unittest.TestCase):
         times[10] += 1e-11
         with self.assertRaises(MeasureError):
             sine_amplitude(times, values, 10e6)
+
+
+class FittedAmplitude(unittest.TestCase):
+    """A spacing rounded to 1 ps leaves no whole number of periods."""
+
+    def record(self, amplitude, frequency, spacing=8e-12, count=400, offset=0.0, harmonic=0.0):
+        times = [20e-9 + n * spacing for n in range(count)]
+        return times, [offset + amplitude * math.sin(2 * math.pi * frequency * time + 0.7)
+                       + harmonic * math.sin(6 * math.pi * frequency * time) for time in times]
+
+    def test_known_amplitudes(self):
+        for amplitude, frequency in ((2e-3, 1.137e9), (5e-4, 0.731e9), (1e-2, 2.9e9)):
+            with self.subTest(frequency=frequency):
+                found = fitted_amplitude(*self.record(amplitude, frequency), frequency)
+                self.assertAlmostEqual(found / amplitude, 1, delta=1e-9)
+
+    def test_offset_is_rejected(self):
+        found = fitted_amplitude(*self.record(2e-3, 1.137e9, offset=0.8), 1.137e9)
+        self.assertAlmostEqual(found / 2e-3, 1, delta=1e-9)
+
+    def test_harmonic_hardly_moves_it(self):
+        found = fitted_amplitude(*self.record(2e-3, 1.137e9, harmonic=2e-4), 1.137e9)
+        self.assertAlmostEqual(found / 2e-3, 1, delta=0.01)
+
+    def test_less_than_a_period_fails(self):
+        with self.assertRaises(MeasureError):
+            fitted_amplitude(*self.record(2e-3, 1.137e9, count=50), 1.137e9)
+
+    def test_too_few_points_fail(self):
+        with self.assertRaises(MeasureError):
+            fitted_amplitude([0.0, 1e-9], [0.0, 1.0], 1e9)
 
 
 class Record(unittest.TestCase):
