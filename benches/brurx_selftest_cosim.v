@@ -1,9 +1,9 @@
 // =============================================================================
 // brurx_selftest_cosim.v            self-test logic as one d_cosim instance
 // =============================================================================
-// The d_cosim library that vlnggen builds orders ports by name, so the logic's ports go
-// through one input and one output vector. The instance in the selftest deck
-// lists each vector from its top bit down.
+// The d_cosim library that vlnggen builds orders ports by name, so the
+// logic's ports go through one input and one output vector. The instance in
+// the selftest deck lists each vector from its top bit down.
 
 `timescale 1ps/1ps
 

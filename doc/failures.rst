@@ -310,6 +310,19 @@ sign-off reads 381.9 ps and 0.307 ns of setup margin at ss_hot.
 The input pair, the latch and the reset switches are unchanged, so the load
 on the LA is too. The slicer's own offset was not measured again.
 
+2.7 Injector sink in split fingers
+----------------------------------
+
+The first layout of the injector drew its 1.58 um sink as two fingers of
+0.79 um, to share one diffusion with its dummies. A one-device operating
+point on the kit's models, with 20 uA into the bias diode, gave 8.04 uA from
+the two narrow fingers against 9.03 uA from one finger of 1.58 um at
+ss_cold, about 11 % less, which would put the injected current near 13.2 uA
+pp under the 14.4 uA floor. Narrow fingers mirror unequally, as Section 1.3
+found for wide ones. The sink is one finger of 1.58 um with a dummy on each
+side of one three-finger diffusion, and the injector run on the drawn
+injector gives 14.73 uA pp at ss_cold.
+
 3 Self-test logic
 =================
 
@@ -663,6 +676,32 @@ Section 8.4 of the datasheet. The offset takes 3 uA of the 4 uA of signal
 that 8 uA pp gives at the decision, and every error is the first zero after
 one or more ones, which the model's slow TIA pole has not let settle.
 
+6.5 Model and transistors read at different instants
+----------------------------------------------------
+
+model_eye_agreement compares the TIA's differential output at each one's own
+decision instant, the model's at its clock-to-sample delay and the
+transistors' at clk_sample, on a 36-bit pattern with PRBS7's worst runs at 8
+uA pp on the full-overlap bound. The model bench times its delay on the
+clock chain and the slicer as the instant at which a sign change of the
+slicer's input is decided either way, which falls 23 ps after clk_sample at
+tt and 88 ps after it at ss_hot. At ss_hot the lone bit's output is already
+moving then, and the row read 10.49 % against its 10 % limit in the model
+bench at ss_hot. Read at one instant, clk_sample plus the slicer's
+resolution, the model and the transistors differ by 0.89 % there, so the
+model's time response follows the transistors and the miss comes from the
+two instants. Just after clk_sample the slicer's kickback also reaches the
+TIA outputs through the LA, about 1.3 mV of a 12 mV output at ff_cold. The
+row stands as defined and is open in signoff/pending.
+
+6.6 Model bench after the cell prefix
+-------------------------------------
+
+After the cells took the prefix brurx_, the model bench stopped with
+ngspice's "unknown subckt" for the injector, since the rewiring of its front
+end still named the injector without the prefix. The bench names
+brurx_injector.
+
 7 Run time
 ==========
 
@@ -701,3 +740,39 @@ rather than borrow one. Fast hot now takes the largest requirement of the
 fast, typical and slow files, and both crossings then had no error, with
 0.599 ns and 0.725 ns of setup margin.
 
+7.4 Self-test run time
+----------------------
+
+The self-test run took about 12 core-minutes a corner in the sign-off of the
+repaired core, against 2.5 for a channel run of similar length, and 8.0
+minutes at tt with the cells prefixed. In 40 ns copies of its deck at tt,
+the deck as it was took 74 s, and 35 s with the logic and every bridge taken
+out and tx_bit driven by a pulse. One adc_bridge and one XSPICE inverter on
+the clock, with no logic, took 62 s, and halved the median time step from
+8.8 ps to 4.0 ps, so the event-driven bridges set most of the cost, not the
+logic. The logic through d_cosim as a Verilator library in place of Icarus
+took 63.6 s. Taking out the output bridges of the pass flag and the error
+count or the data bridge, or giving the clock bridge or d_cosim other
+delays, moved that time by at most 6 %. The deck now runs the logic as the
+Verilator library, and a whole self-test run at tt took 7.2 minutes against
+3.0 minutes for a channel run of 204 ns, 1.75 s against 0.88 s of processor
+time per simulated ns.
+
+8 Drawn slicer, injector and bias
+=================================
+
+8.1 Dummy of the injector sink in LVS
+-------------------------------------
+
+The sink's right-hand dummy had both strips on the sink node and its gate on
+vss. netgen did not drop it as a shorted dummy and counted 11 devices
+against 10. The dummy's gate is tied to the sink node as well, so every
+terminal shares one net.
+
+8.2 Minimum areas in the injector
+---------------------------------
+
+The first DRC of the injector failed Metal2's minimum area at three stacks
+of Via1 and Via2 and found a 0.085 um Metal1 notch between the PMOS drain
+strips and the output lines. Each stack has a short piece of Metal2, and the
+drain jog covers the whole height of the strip.
