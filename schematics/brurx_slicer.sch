@@ -12,34 +12,34 @@ C {devices/iopin.sym} -200 -250 0 0 {name=p4 lab=q}
 C {devices/iopin.sym} -200 -220 0 0 {name=p5 lab=qb}
 C {devices/iopin.sym} -200 -190 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -200 -160 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l3 lab=clk}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l4 lab=vss}
 T {clocked tail, wide for a short integration,
 the latch resolves in about 130 ps at ss_hot} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 250 0 0 {name=M2 l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 250 0 0 {name=M2 l=0.25u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 220 0 0 {name=l5 lab=fall_p}
 C {devices/lab_pin.sym} -180 280 0 0 {name=l6 lab=tail}
 C {devices/lab_pin.sym} -220 250 0 0 {name=l7 lab=inp}
 C {devices/lab_pin.sym} -180 250 0 0 {name=l8 lab=vss}
 T {input pair, W L of 2 um2 for about 3 mV sigma of the pair,
 L of 0.25u keeps it fast at the 0.7 to 1.0 V input common mode} -160 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=M3 l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=M3 l=0.25u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 220 0 0 {name=l9 lab=fall_n}
 C {devices/lab_pin.sym} 220 280 0 0 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l11 lab=inn}
 C {devices/lab_pin.sym} 220 250 0 0 {name=l12 lab=vss}
 T {matched to M2} 240 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M4 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M4 l=0.25u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 70 0 0 {name=l13 lab=latch_p}
 C {devices/lab_pin.sym} -180 130 0 0 {name=l14 lab=fall_p}
 C {devices/lab_pin.sym} -220 100 0 0 {name=l15 lab=latch_n}
 C {devices/lab_pin.sym} -180 100 0 0 {name=l16 lab=vss}
 T {latch NMOS, the largest share of the offset,
 L of 0.25u holds it near 4 mV sigma at the input} -160 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M5 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M5 l=0.25u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l17 lab=latch_n}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l18 lab=fall_n}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l19 lab=latch_p}
@@ -58,27 +58,27 @@ C {devices/lab_pin.sym} 220 -80 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 180 -50 0 0 {name=l27 lab=latch_p}
 C {devices/lab_pin.sym} 220 -50 0 0 {name=l28 lab=vdd}
 T {matched to M6} 240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -50 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -50 0 0 {name=M8 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -480 -20 0 0 {name=l29 lab=latch_p}
 C {devices/lab_pin.sym} -480 -80 0 0 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} -520 -50 0 0 {name=l31 lab=clk}
 C {devices/lab_pin.sym} -480 -50 0 0 {name=l32 lab=vdd}
 T {reset of the latch node, strong enough that
 no trace of the last decision is left at ss_hot} -460 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -50 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -50 0 0 {name=M9 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -20 0 0 {name=l33 lab=latch_n}
 C {devices/lab_pin.sym} 520 -80 0 0 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 480 -50 0 0 {name=l35 lab=clk}
 C {devices/lab_pin.sym} 520 -50 0 0 {name=l36 lab=vdd}
 T {matched to M8} 540 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 150 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 150 0 0 {name=M10 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -480 180 0 0 {name=l37 lab=fall_p}
 C {devices/lab_pin.sym} -480 120 0 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} -520 150 0 0 {name=l39 lab=clk}
 C {devices/lab_pin.sym} -480 150 0 0 {name=l40 lab=vdd}
 T {reset of the pair drain, clears
 the charge left from the last decision} -460 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 150 0 0 {name=M11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 150 0 0 {name=M11 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 180 0 0 {name=l41 lab=fall_n}
 C {devices/lab_pin.sym} 520 120 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 480 150 0 0 {name=l43 lab=clk}
@@ -143,7 +143,7 @@ Both are high during reset, so q holds for the whole cycle.} 800 -180 0 0 0.2 0.
 T {The first buffer of the other side also pulls each NAND stack down, beside the holding NMOS.
 A reset then drops q in one stage instead of waiting for qb through the other NAND.
 Series with M14 keeps q still past the flop hold at ff_cold.} 800 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -50 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -50 0 0 {name=M12 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -20 0 0 {name=l77 lab=q}
 C {devices/lab_pin.sym} 820 -80 0 0 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 780 -50 0 0 {name=l79 lab=set_n}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 820 280 0 0 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l91 lab=qb}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l92 lab=vss}
 T {holding pull-down, as M14} 840 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -50 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -50 0 0 {name=M16 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -20 0 0 {name=l93 lab=qb}
 C {devices/lab_pin.sym} 1320 -80 0 0 {name=l94 lab=vdd}
 C {devices/lab_pin.sym} 1280 -50 0 0 {name=l95 lab=reset_n}
@@ -194,48 +194,16 @@ C {devices/lab_pin.sym} 1320 280 0 0 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 1280 250 0 0 {name=l107 lab=q}
 C {devices/lab_pin.sym} 1320 250 0 0 {name=l108 lab=vss}
 T {matched to M15} 1340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M28 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l127 lab=set_mid}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l128 lab=vss}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l129 lab=buf_n}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l130 lab=vss}
 T {pull-down of q on a reset, beside M15, so q need not
 wait for qb, 2u since it works in series with M14} 840 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M29 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 370 0 0 {name=l131 lab=reset_mid}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l133 lab=buf_p}
 C {devices/lab_pin.sym} 1320 400 0 0 {name=l134 lab=vss}
 T {matched to M28} 1340 380 0 0 0.2 0.2 {}
-T {estimated wire loads} -200 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -200 570 0 0 {name=l109 lab=inp}
-C {devices/lab_pin.sym} -200 630 0 0 {name=l110 lab=vss}
-T {LA output routing} -180 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -50 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -50 570 0 0 {name=l111 lab=inn}
-C {devices/lab_pin.sym} -50 630 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 100 570 0 0 {name=l113 lab=clk}
-C {devices/lab_pin.sym} 100 630 0 0 {name=l114 lab=vss}
-T {clock routing} 120 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 250 600 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 250 570 0 0 {name=l115 lab=latch_p}
-C {devices/lab_pin.sym} 250 630 0 0 {name=l116 lab=vss}
-T {latch node routing} 270 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 400 570 0 0 {name=l117 lab=latch_n}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 550 600 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 550 570 0 0 {name=l119 lab=q}
-C {devices/lab_pin.sym} 550 630 0 0 {name=l120 lab=vss}
-T {output routing to the flop} 570 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 700 570 0 0 {name=l121 lab=qb}
-C {devices/lab_pin.sym} 700 630 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 850 600 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 850 570 0 0 {name=l123 lab=fall_p}
-C {devices/lab_pin.sym} 850 630 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 570 0 0 {name=l125 lab=fall_n}
-C {devices/lab_pin.sym} 1000 630 0 0 {name=l126 lab=vss}
