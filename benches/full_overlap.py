@@ -69,7 +69,8 @@ def deck(run, folder, header, bound, stdcells):
 
 def figures(run, folder, log, corner):
     if run == "channel":
-        return channel_prbs.figures(folder, corner["vdd"], corner)
+        values = channel_prbs.figures(folder, corner["vdd"], corner)
+        return values, values.notes
     values = measured(log, ["pass", "errors"])
     values.update(selftest.figures(folder / "selftest.dat", corner["vdd"]))
     return values, []

@@ -9,7 +9,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from benches import full_overlap
+from benches import channel_prbs, full_overlap
+from benches.retiming import Margins
 from benches.command import ROOT
 from benches.waveform import MeasureError
 
@@ -65,6 +66,27 @@ class Body(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(OSError):
                 full_overlap.body(Path(folder), "no_such_bench")
+
+
+class Figures(unittest.TestCase):
+
+    def test_channel_figures_carry_their_notes(self):
+        def figures(folder, vdd, corner):
+            self.assertEqual((vdd, corner["process"]), (1.08, "ss"))
+            return Margins({"settle_ps": 451.0}, ["slew outside the table"])
+        original = channel_prbs.figures
+        channel_prbs.figures = figures
+        try:
+            values, notes = full_overlap.figures("channel", Path("."), "", {"process": "ss", "vdd": 1.08, "temp": 125.0})
+        finally:
+            channel_prbs.figures = original
+        self.assertEqual(values["settle_ps"], 451.0)
+        self.assertEqual(notes, ["slew outside the table"])
+
+    def test_selftest_figures_need_the_printed_flags(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                full_overlap.figures("selftest", Path(folder), "errors = 0\n", {"vdd": 1.2})
 
 
 class Command(unittest.TestCase):
