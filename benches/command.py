@@ -40,9 +40,14 @@ def run_ngspice(folder, name, text):
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", log, re.MULTILINE | re.IGNORECASE):
+    if result.returncode != 0 or failed(log):
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")
     return log
+
+
+def failed(log):
+    """Whether an ngspice log reports an error; a node named like error7 is no error."""
+    return bool(re.search(r"^Error\b|simulation\(s\) aborted", log, re.MULTILINE | re.IGNORECASE))
 
 
 def printed(log, names):

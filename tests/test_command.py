@@ -7,7 +7,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from benches.command import bound_netlist, full_overlap, measured, transistor_count
+from benches.command import bound_netlist, failed, full_overlap, measured, transistor_count
 from benches.waveform import MeasureError
 
 NETLIST = """.subckt brurx_afe inp inn
@@ -68,6 +68,16 @@ class Bound(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(OSError):
                 bound_netlist(folder, Path(folder) / "cells.spice")
+
+
+class Log(unittest.TestCase):
+
+    def test_errors_fail(self):
+        for log in ("Error: no such vector x\n", "ERROR: fatal error in ngspice\n", "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"):
+            self.assertTrue(failed(log), log)
+
+    def test_error_nodes_pass(self):
+        self.assertFalse(failed("error7                                       0\nerror7_level        =  0.000000e+00\nerrors = 0\n"))
 
 
 class Measured(unittest.TestCase):
