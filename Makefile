@@ -54,7 +54,7 @@ build/layout/brurx_%.gds build/layout/brurx_%.lef: layout/%.tcl layout/paint.tcl
 	cp build/layout/$*/brurx_$*.lef build/layout/brurx_$*.lef
 
 layout-png: layout layout/render.py
-	$(PYTHON_EXE) layout/render.py build/layout/brurx_afe.gds doc/afe_layout.png
+	$(PYTHON_EXE) layout/render.py doc/layout.png $(foreach block,afe slicer injector bias,build/layout/brurx_$(block).gds)
 
 # ------------------------------------------------------------------------------
 # Self-test logic

@@ -1,21 +1,47 @@
 # ==============================================================================
-# render.py                              picture of the drawn afe core
+# render.py                                picture of the drawn blocks
 # ==============================================================================
 
 import os
 import sys
+import tempfile
 
+import klayout.db as db
 import klayout.lay as lay
 
-WIDTH  = 900
+WIDTH  = 1600
 HEIGHT = 1100
+SPACE  = 5.0
 LAYERS = ["1/0", "5/0", "8/0", "28/0", "10/0", "19/0", "29/0", "30/0", "31/0",
           "49/0", "50/0", "66/0", "67/0"]
 
 
-def main(source, target):
-    if not os.path.isfile(source):
-        sys.exit(f"render: no layout {source}")
+def side_by_side(sources, target):
+    """One GDS that holds the top cell of each source, left to right in the given order, bottoms aligned."""
+    layout = db.Layout()
+    top = layout.create_cell("blocks")
+    x = 0.0
+    for source in sources:
+        if not os.path.isfile(source):
+            sys.exit(f"render: no layout {source}")
+        block = db.Layout()
+        block.read(source)
+        cell = layout.create_cell(block.top_cell().name)
+        cell.copy_tree(block.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + SPACE
+    layout.write(target)
+
+
+def main(target, sources):
+    with tempfile.TemporaryDirectory() as folder:
+        merged = os.path.join(folder, "blocks.gds")
+        side_by_side(sources, merged)
+        render(merged, target)
+
+
+def render(source, target):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -39,6 +65,6 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: render.py LAYOUT.gds IMAGE.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3:
+        sys.exit("usage: render.py IMAGE.png LAYOUT.gds ...")
+    main(sys.argv[1], sys.argv[2:])
