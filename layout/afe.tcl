@@ -8,10 +8,10 @@
 # Widths are of one finger, as the kit's generators take them. A cover is the
 # percentage of each strip of a common-centroid row that its contacts take.
 
-set tia_nmos_w      3.0
+set tia_nmos_w      1.5
 set tia_nmos_l      0.13
-set tia_nmos_nf     4
-set tia_nmos_cover  50
+set tia_nmos_nf     8
+set tia_nmos_cover  40
 set tia_pmos_w      4.5
 set tia_pmos_l      0.13
 set tia_pmos_nf     8
@@ -30,9 +30,10 @@ set tail1_l         1.0
 set tail1_nf        60
 set load1_w         1.0
 set load1_l         3.0
-set pair2_w         4.0
+set pair2_w         3.5
 set pair2_l         0.25
-set pair2_nf        7
+set pair2_nf        8
+set pair2_cover     50
 set tail2_w         2.0
 set tail2_l         1.0
 set tail2_nf        30
@@ -47,45 +48,83 @@ source [file join [file dirname [info script]] paint.tcl]
 
 set resistor_pitch  2.5
 set sink_gap        1.1
+set dummies         2
+set input_gap       2.2
+set input_pitch     1.2
+set narrow_width    0.2
 
-# The split tail and the sink strings need even counts, and the
-# common-centroid rows a multiple of four, in pairs A B B A.
-foreach count {sink_nf tail1_nf} {
-    if {[set $count] % 2} { error "$count must be even for the layout" }
+# The split tail needs an even count, the sink strings a multiple of four in
+# four rows, and the common-centroid rows a multiple of eight, in pairs
+# A B B A B A A B.
+if {$tail1_nf % 2} { error "tail1_nf must be even for the layout" }
+if {$sink_nf % 4} { error "sink_nf must be a multiple of four for the layout" }
+foreach count {tia_nmos_nf tia_pmos_nf pair1_nf pair2_nf} {
+    if {[set $count] % 8} { error "$count must be a multiple of eight for the layout" }
 }
-foreach count {tia_nmos_nf tia_pmos_nf pair1_nf} {
-    if {[set $count] % 4} { error "$count must be a multiple of four for the layout" }
+
+# Pairs of one rail by rail, the first half A B B A repeated and the second
+# its mirror image with the rails exchanged. Every finger then has a partner
+# of the other rail at the same distance from the other diffusion end, so
+# both rails see the same end stress and share one centroid.
+proc balanced_order {nf} {
+    set half [lrepeat [expr {$nf / 8}] 0 1 1 0]
+    set half [concat {*}$half]
+    set order $half
+    foreach rail [lreverse $half] { lappend order [expr {1 - $rail}] }
+    return $order
+}
+
+# Tracks painted inside narrow take the minimum width. This keeps the two
+# outputs over the narrow NMOS diffusion apart and the TIA nodes light.
+proc narrow {script} {
+    set wide $::track_width
+    set ::track_width $::narrow_width
+    uplevel 1 $script
+    set ::track_width $wide
 }
 
 # ------------------------------------------------------------------------------
 # TIA inverter rows
 # ------------------------------------------------------------------------------
-# Common centroid A B B A in pairs, on one diffusion per row. The gates of rail
-# p are contacted between the rows and share one Metal1 track, and those of
-# rail n on the outer sides, on Metal2 tracks that the sources cross in Metal1
-# on their way to the straps. The drains run on Metal2 over the diffusions,
-# each on the side of the other rail's gates.
+# Pairs A B B A B A A B on one diffusion per row. The gates of both rails are
+# contacted between the rows, and each pair's heads in the two rows are one
+# Metal1 column. The input tracks run on Metal2 between the rows, inp above inn
+# on the left and below it on the right, so each input lies half its length
+# beside each row. inn changes tracks through the Metal1 column of the first
+# rail-n pair right of the axis, and inp passes over it on Metal3. The drains
+# run on Metal2 over the diffusions, near the ends of the contacts but at least
+# 0.4 um from the centre, so the NMOS drain tracks stay 0.6 um apart.
 
 proc tia_inverters {y_pmos y_nmos strap_vdd strap_vss} {
     global tia_pmos_w tia_pmos_l tia_pmos_nf tia_pmos_cover
     global tia_nmos_w tia_nmos_l tia_nmos_nf tia_nmos_cover
-    set y_inp [expr {($y_pmos + $tia_pmos_w / 2.0 + $y_nmos - $tia_nmos_w / 2.0) / 2.0}]
+    set y_mid   [expr {($y_pmos + $tia_pmos_w / 2.0 + $y_nmos - $tia_nmos_w / 2.0) / 2.0}]
+    set y_upper [expr {$y_mid + $::input_pitch / 2.0}]
+    set y_lower [expr {$y_mid - $::input_pitch / 2.0}]
     foreach {row type w l nf cover y strap strap_y rail} [list \
             pmos pmos $tia_pmos_w $tia_pmos_l $tia_pmos_nf $tia_pmos_cover $y_pmos -1 $strap_vdd vdd \
             nmos nmos $tia_nmos_w $tia_nmos_l $tia_nmos_nf $tia_nmos_cover $y_nmos  1 $strap_vss vss] {
-        set quarter [expr {$nf / 4}]
-        set order [concat [lrepeat $quarter 0] [lrepeat [expr {2 * $quarter}] 1] \
-                       [lrepeat $quarter 0]]
-        set drain_dy [expr {min(1.0, $w * $cover / 200.0 - 0.3)}]
-        set y_inn [expr {$y + $strap * ($w / 2.0 + 0.45)}]
-        cc_row $row $type $w $l $cover 0 $y $order $rail {tiap tian} {inp inn} \
-            [list [expr {-$strap}] $strap] \
+        set drain_dy [expr {max(0.4, min(1.0, $w * $cover / 200.0 - 0.15))}]
+        cc_row $row $type $w $l $cover 0 $y [balanced_order $nf] $rail {tiap tian} {inp inn} \
+            [list [expr {-$strap}] [expr {-$strap}]] \
             [list tiap [expr {$strap * $drain_dy}] tian [expr {-$strap * $drain_dy}]] \
-            [list inp $y_inp metal1 inn $y_inn metal2] $strap $strap_y
+            [list inp $y_upper metal2 inn $y_lower metal2] $strap $strap_y $::dummies 1
     }
     set width [expr {$::track(pmos,width) + 0.8}]
     rect nwell [expr {-$width / 2.0}] $strap_vdd \
         [expr {$width / 2.0}] [expr {$y_pmos + $tia_pmos_w / 2.0 + 0.31}]
+
+    # Crossing at the axis
+    set x_inn [lindex $::track(pmos,inn,right) 1]
+    set x_inp [lindex $::track(pmos,inp) 2]
+    set x_far [lindex $::track(pmos,inp,right) 1]
+    hwire metal2 $y_lower [lindex $::track(pmos,inn) 2] $x_inn
+    via1 $x_inn $y_lower
+    via2 $x_inp $y_upper
+    via2 $x_far $y_lower
+    vwire metal3 $x_inp $y_upper $y_mid
+    hwire metal3 $y_mid $x_inp $x_far
+    vwire metal3 $x_far $y_mid $y_lower
 }
 
 # ------------------------------------------------------------------------------
@@ -93,16 +132,17 @@ proc tia_inverters {y_pmos y_nmos strap_vdd strap_vss} {
 # ------------------------------------------------------------------------------
 # Each group holds two strings of two units in series, vss sink in sink vss,
 # so the input strip is shared. The groups of a row lie on one diffusion and
-# share their vss strips, with a dummy finger at each end. Groups of the two
-# rails alternate in two rows, A B A B A B under B A B A B A, so both rails
-# share one centroid, and the rows face each other with their joined gates. The inputs run over the diffusion on Metal4
-# beside the strap and Metal3 beside the gates, which take less of the gates
-# and strips below than Metal2 and keep the two inputs a layer apart, and the
-# inner nodes of the strings run on tracks beside the straps. The input order
-# turns over from one row to the other, so each input lies once beside the
-# gates and once beside the inner nodes.
+# share their vss strips, with a dummy finger at each end. The sinks stand in
+# two blocks beside the TIA rows, each of two rows that face each other with
+# their joined gates, A B A under B A B on the left and its mirror image with
+# the rails exchanged on the right, so both rails share one centroid. The
+# inputs run over the diffusion on Metal4 beside the strap and Metal3 beside
+# the gates, which keeps the two inputs a layer apart, and the inner nodes of
+# the strings run on tracks beside the straps. The input order turns over from
+# one row to the other, so each input lies once beside the gates and once
+# beside the inner nodes.
 
-proc sink_row {row y strap strap_y order} {
+proc sink_row {row x y strap strap_y order} {
     global sink_w sink_l
     set rails  {{inp sink_p} {inn sink_n}}
     set pitch  [expr {$sink_l + $::finger_space}]
@@ -112,14 +152,14 @@ proc sink_row {row y strap strap_y order} {
         conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0
     select cell $row
     lassign [box values] x1 y1 x2 y2
-    move to [expr {-($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
+    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
     select clear
 
     # Gates of the units joined by one Metal1 bar, dummies shorted to vss
     set gate_edge  [expr {$y - $strap * $sink_w / 2.0}]
     set strap_edge [expr {$y + $strap * $sink_w / 2.0}]
     for {set j 0} {$j < $nf} {incr j} {
-        set fx [expr {($j + 0.5 - $nf / 2.0) * $pitch}]
+        set fx [expr {$x + ($j + 0.5 - $nf / 2.0) * $pitch}]
         set x1 [expr {$fx - $sink_l / 2.0}]
         set x2 [expr {$fx + $sink_l / 2.0}]
         if {$j == 0 || $j == $nf - 1} {
@@ -130,7 +170,7 @@ proc sink_row {row y strap strap_y order} {
         }
     }
     set ends [expr {($nf / 2.0 - 1.5) * $pitch + 0.13}]
-    rect metal1 -$ends [expr {$bar - 0.08}] $ends [expr {$bar + 0.08}]
+    rect metal1 [expr {$x - $ends}] [expr {$bar - 0.08}] [expr {$x + $ends}] [expr {$bar + 0.08}]
 
     set inputs {}
     set sinks  {}
@@ -148,7 +188,7 @@ proc sink_row {row y strap strap_y order} {
     }
 
     for {set i 0} {$i <= $nf} {incr i} {
-        set sx [strip_x 0 $sink_l $nf $i]
+        set sx [strip_x $x $sink_l $nf $i]
         set k  [expr {($i - 1) % 4}]
         if {$i < 2 || $i > $nf - 2 || $k == 0} {
             rect metal1 [expr {$sx - 0.13}] $y [expr {$sx + 0.13}] $strap_y
@@ -171,28 +211,33 @@ proc sink_row {row y strap strap_y order} {
     foreach net [array names reach] {
         set track_layer [expr {$net in $inputs ? $layer($net) : "metal2"}]
         set xs [lsort -real $reach($net)]
-        hwire $track_layer $track_y($net) [lindex $xs 0] [lindex $xs end]
-        set ::track($row,$net) [list $track_y($net) [lindex $xs 0] [lindex $xs end] $track_layer]
+        set x1 [expr {min([lindex $xs 0], [lindex $xs end] - 0.5)}]
+        set x2 [expr {max([lindex $xs end], [lindex $xs 0] + 0.5)}]
+        hwire $track_layer $track_y($net) $x1 $x2
+        set ::track($row,$net) [list $track_y($net) $x1 $x2 $track_layer]
     }
 
-    # nbias takes the gate bar at the axis
+    # nbias takes the gate bar at the centre of the row
     set tap [expr {$bar - $strap * 0.3}]
-    rect metal1 -0.15 $bar 0.15 [expr {$bar - $strap * 0.45}]
-    via1 0 $tap
-    set ::track($row,nbias) [list $tap -0.5 0.5]
+    rect metal1 [expr {$x - 0.15}] $bar [expr {$x + 0.15}] [expr {$bar - $strap * 0.45}]
+    via1 $x $tap
+    set ::track($row,nbias) [list $tap [expr {$x - 0.5}] [expr {$x + 0.5}]]
     set ::track($row,width) [expr {$nf * $pitch + 0.3}]
 }
 
-proc cm_sinks {y_low y_high strap_low strap_high} {
+# Blocks centred at -x and x, rows named sink_low_left and so on
+proc cm_sinks {x y_low y_high strap_low strap_high} {
     global sink_nf
-    foreach {row y strap strap_y first} [list \
-            sink_low  $y_low  -1 $strap_low  0 \
-            sink_high $y_high  1 $strap_high 1] {
-        set order {}
-        for {set i 0} {$i < $sink_nf / 2} {incr i} {
-            lappend order [expr {($i + $first) % 2}]
+    foreach {side name} {-1 left 1 right} {
+        foreach {row y strap strap_y first} [list \
+                low  $y_low  -1 $strap_low  [expr {$side < 0 ? 0 : 1}] \
+                high $y_high  1 $strap_high [expr {$side < 0 ? 1 : 0}]] {
+            set order {}
+            for {set i 0} {$i < $sink_nf / 4} {incr i} {
+                lappend order [expr {($i + $first) % 2}]
+            }
+            sink_row sink_${row}_$name [expr {$side * $x}] $y $strap $strap_y $order
         }
-        sink_row $row $y $strap $strap_y $order
     }
 }
 
@@ -200,7 +245,8 @@ proc cm_sinks {y_low y_high strap_low strap_high} {
 # Feedback resistors
 # ------------------------------------------------------------------------------
 # Rf of rail p left of the axis and of rail n right of it, with a dummy strip
-# on each side whose ends are both on vss.
+# on each side whose ends are both on vss. Each Rf is one strip, since the
+# stability bench breaks the loop at the one rppd between inp and tiap.
 
 proc feedback_resistors {y strap_vss} {
     global rf_w rf_l resistor_pitch
@@ -219,10 +265,9 @@ proc feedback_resistors {y strap_vss} {
 # LA stage 1
 # ------------------------------------------------------------------------------
 # The tail is split over two rows that face each other across their gate
-# tracks. The input pair is A B B A in pairs on one diffusion, with its gates
-# below it, towards the TIA, and its dummies above it. Rail n takes the outer
-# pairs here, since rail p takes them in the TIA rows, so each TIA output has
-# one long gate or drain track.
+# tracks. The input pair is A B B A B A A B in pairs on one diffusion, with its
+# gates below it, towards the TIA, and its dummies above it. The heads of rail
+# n cross the tiap track, so tiap runs on Metal2 and tian on Metal1.
 
 proc la_stage1 {y_tail_low strap_low y_tail_high strap_high y_pair y_gates} {
     global tail1_w tail1_l tail1_nf pair1_w pair1_l pair1_nf pair1_cover
@@ -231,110 +276,133 @@ proc la_stage1 {y_tail_low strap_low y_tail_high strap_high y_pair y_gates} {
         [list [list $half nbias tail1]] vss {tail1} {nbias}
     mos_row tail1_high nmos $tail1_w $tail1_l 0 $y_tail_high 1 $strap_high \
         [list [list $half nbias tail1]] vss {tail1} {nbias}
-    set quarter [expr {$pair1_nf / 4}]
-    set order [concat [lrepeat $quarter 1] [lrepeat [expr {2 * $quarter}] 0] \
-                   [lrepeat $quarter 1]]
     set dy [expr {$pair1_w * $pair1_cover / 200.0 - 0.3}]
-    cc_row pair1 nmos $pair1_w $pair1_l $pair1_cover 0 $y_pair $order tail1 {stage1_n stage1_p} \
-        {tiap tian} {-1 -1} [list stage1_n $dy tail1 0 stage1_p -$dy] \
-        [list tiap [lindex $y_gates 0] metal1 tian [lindex $y_gates 1] metal1] 1 0
+    narrow {
+        cc_row pair1 nmos $pair1_w $pair1_l $pair1_cover 0 $y_pair [balanced_order $pair1_nf] tail1 \
+            {stage1_n stage1_p} {tiap tian} {-1 -1} [list stage1_n $dy tail1 0 stage1_p -$dy] \
+            [list tiap [lindex $y_gates 0] metal2 tian [lindex $y_gates 1] metal1] 1 0 $::dummies
+    }
 }
 
-proc la_loads1 {y} {
+# Each load lies beside the pair, its lower end at the height of the pair's
+# centre, and takes the stage-1 output on Metal3.
+proc la_loads1 {x y} {
     global load1_w load1_l
-    set x [expr {$::resistor_pitch / 2.0}]
-    set ends [resistor load1_n $load1_w $load1_l -$x $y]
-    resistor load1_p $load1_w $load1_l $x $y
+    set ends {}
+    foreach {name side} {load1_n -1 load1_p 1} {
+        lappend ends [resistor $name $load1_w $load1_l [expr {$side * $x}] \
+                          [expr {$y + $load1_l / 2.0 + 0.28}]]
+    }
     return $ends
 }
 
 # ------------------------------------------------------------------------------
 # LA stage 2
 # ------------------------------------------------------------------------------
-# The pair is mirrored about the axis, and its tail is one row across both
-# halves, with the other tails.
+# The pair is A B B A B A A B in pairs on one diffusion on the axis, above the
+# stage-1 pair, with its gates below it and its dummies above it. Its tail is
+# one row across both halves, with the other tails. Each load stands beside
+# the stage-1 pair with its upper end at the height of its output track, and
+# its lower end takes vdd from the edge line.
 
-proc la_stage2 {y_tail strap_tail y_pair strap_pair x_pair} {
-    global tail2_w tail2_l tail2_nf pair2_w pair2_l pair2_nf
+proc la_stage2 {y_tail strap_tail y_pair y_gates} {
+    global tail2_w tail2_l tail2_nf pair2_w pair2_l pair2_nf pair2_cover
     mos_row tail2 nmos $tail2_w $tail2_l 0 $y_tail -1 $strap_tail \
         [list [list $tail2_nf nbias tail2]] vss {tail2} {nbias}
-    mos_row pair2_n nmos $pair2_w $pair2_l -$x_pair $y_pair -1 $strap_pair \
-        [list [list $pair2_nf stage1_p outn]] tail2 {outn} {stage1_p}
-    mos_row pair2_p nmos $pair2_w $pair2_l $x_pair $y_pair -1 $strap_pair \
-        [list [list $pair2_nf stage1_n outp mirror]] tail2 {outp} {stage1_n}
+    set dy [expr {$pair2_w * $pair2_cover / 200.0 - 0.3}]
+    cc_row pair2 nmos $pair2_w $pair2_l $pair2_cover 0 $y_pair [balanced_order $pair2_nf] tail2 \
+        {outn outp} {stage1_p stage1_n} {-1 -1} [list outn $dy tail2 0 outp -$dy] \
+        [list stage1_p [lindex $y_gates 0] metal2 stage1_n [lindex $y_gates 1] metal1] 1 0 $::dummies
 }
 
-proc la_loads2 {y x_n x_p} {
+proc la_loads2 {x} {
     global load2_w load2_l
-    set ends [resistor load2_n $load2_w $load2_l $x_n $y]
-    resistor load2_p $load2_w $load2_l $x_p $y
+    set ends {}
+    foreach {name side net} {load2_n -1 outn load2_p 1 outp} {
+        set top [lindex $::track(pair2,$net) 0]
+        lappend ends [resistor $name $load2_w $load2_l [expr {$side * $x}] \
+                          [expr {$top - $load2_l / 2.0 - 0.28}]]
+    }
     return $ends
 }
 
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
-# Rows from the bottom: three tail rows and two sink rows, which take nbias,
-# then Rf, the PMOS and NMOS rows, the two pairs and the loads. The LA pairs
-# sit next to the TIA rows, so the TIA outputs stay short, and the LA tails
-# reach their pairs on Metal5. nbias runs on the axis in Metal5 from the tail
-# gates to the gates between the sink rows and stops there, so each TIA input
-# crosses it once, over the lower sink row. The two sink rows of an input are
-# joined by a Metal3 line beyond the outer end of the rows and their gates,
-# and the input enters there from the edge on Metal4. Each rail keeps its
-# verticals on its own side of the axis.
+# Rows from the bottom: three tail rows, which take nbias, then Rf, the PMOS
+# and NMOS rows with the sink blocks beside them, the two pairs and the loads.
+# The LA pairs sit next to the TIA rows, so the TIA outputs stay short, and the
+# sinks beside them, so the inputs do. Lines on Metal5 cross Rf: nbias from
+# the axis and the inner nodes of the sinks from block to block, each below the
+# other's verticals, and the LA tails pass outside them to their pairs. Each
+# input reaches both sink blocks from its two tracks between the TIA rows and
+# Rf from the track on its own side, and enters from the edge on its outer sink
+# track. Each rail keeps its verticals on its own side of the axis.
 
 proc core {} {
     global tia_pmos_w tia_nmos_w sink_w tail1_w tail2_w pair1_w pair2_w
-    global rf_l load1_l load2_l resistor_pitch
+    global rf_l resistor_pitch
 
     set strap_tail   0.0
     set y_tail_low   [expr {$strap_tail + 0.95 + $tail1_w / 2.0}]
     set y_tail_high  [expr {$y_tail_low + $tail1_w + 1.7}]
     set strap_tail2  [expr {$y_tail_high + $tail1_w / 2.0 + 0.95}]
     set y_tail2      [expr {$strap_tail2 + 0.95 + $tail2_w / 2.0}]
-    set strap_sink   [expr {$y_tail2 + $tail2_w / 2.0 + 1.7}]
-    set y_sink_low   [expr {$strap_sink + $sink_w / 2.0 + $::sink_gap + 1.75}]
-    set y_sink_high  [expr {$y_sink_low + $sink_w + 2.0}]
-    set strap_rf     [expr {$y_sink_high + $sink_w / 2.0 + $::sink_gap + 1.75}]
+    set strap_rf     [expr {$y_tail2 + $tail2_w / 2.0 + 1.7}]
     set y_rf         [expr {$strap_rf + 1.0 + $rf_l / 2.0 + 0.53}]
     set strap_vdd    [expr {$y_rf + $rf_l / 2.0 + 0.53 + 1.2}]
+    set strap_sink   [expr {$strap_vdd + 1.25}]
+    set y_sink_low   [expr {$strap_sink + $sink_w / 2.0 + $::sink_gap + 1.75}]
+    set y_sink_high  [expr {$y_sink_low + $sink_w + 2.0}]
     set y_pmos       [expr {$strap_vdd + 2.5 + $tia_pmos_w / 2.0}]
-    set y_nmos       [expr {$y_pmos + ($tia_pmos_w + $tia_nmos_w) / 2.0 + 1.4}]
-    set strap_pair   [expr {$y_nmos + $tia_nmos_w / 2.0 + 2.5}]
+    set y_nmos       [expr {$y_pmos + ($tia_pmos_w + $tia_nmos_w) / 2.0 + $::input_gap}]
+    set strap_pair   [expr {max($y_nmos + $tia_nmos_w / 2.0 + 2.5,
+                                $y_sink_high + $sink_w / 2.0 + $::sink_gap + 1.75)}]
     set y_pair1      [expr {$strap_pair + 3.85 + $pair1_w / 2.0}]
-    set y_pair2      [expr {$strap_pair + $pair2_w / 2.0 + 2.35}]
-    set y_load1      [expr {$y_pair1 + $pair1_w / 2.0 + 1.6 + $load1_l / 2.0}]
-    set y_load2      [expr {$y_pair2 + $pair2_w / 2.0 + 1.6 + $load2_l / 2.0}]
-    set strap_top    [expr {max($y_load1 + $load1_l / 2.0, $y_load2 + $load2_l / 2.0) + 1.5}]
     set pair_edge    [expr {$y_pair1 - $pair1_w / 2.0}]
+    set pair_top     [expr {$y_pair1 + $pair1_w / 2.0}]
+    set y_pair2      [expr {$pair_top + 2.7 + $pair2_w / 2.0}]
+    set strap_top    [expr {$y_pair2 + $pair2_w / 2.0 + 1.4}]
 
     # Devices
     la_stage1 $y_tail_low $strap_tail $y_tail_high $strap_tail2 $y_pair1 \
         [list [expr {$pair_edge - 0.6}] [expr {$pair_edge - 1.8}]]
-    set x_gap   [expr {$::track(pair1,width) / 2.0 + 1.0}]
-    set x_pair2 [expr {$x_gap + 1.0 + ($::pair2_nf * ($::pair2_l + $::finger_space) + 0.3) / 2.0}]
-    la_stage2 $y_tail2 $strap_tail2 $y_pair2 $strap_pair $x_pair2
-    cm_sinks $y_sink_low $y_sink_high $strap_sink $strap_rf
+    la_stage2 $y_tail2 $strap_tail2 $y_pair2 [list [expr {$pair_top + 2.1}] [expr {$pair_top + 0.9}]]
+    set x_gap   [expr {$::track(pair1,width) / 2.0 + 0.75}]
+    set x_load2 [expr {$x_gap + 1.5}]
+    set x_load1 [expr {$x_load2 + 2.5}]
     set rf_ends [feedback_resistors $y_rf $strap_rf]
-    tia_inverters $y_pmos $y_nmos $strap_vdd $strap_pair
-    set load1_ends [la_loads1 $y_load1]
-    set strip [expr {($::pair2_l + $::finger_space) * 1.5}]
-    set load2_ends [la_loads2 $y_load2 [expr {-$x_pair2 + $strip}] [expr {$x_pair2 - $strip}]]
+    narrow { tia_inverters $y_pmos $y_nmos $strap_vdd $strap_pair }
+    set x_near  [expr {$::track(pmos,width) / 2.0 + 1.0}]
+    set x_far   [expr {$x_near + 1.2}]
+    set sink_width [expr {($::sink_nf + 2) * ($::sink_l + $::finger_space) + 0.3}]
+    set x_sink  [expr {$x_far + 0.45 + $sink_width / 2.0}]
+    narrow { cm_sinks $x_sink $y_sink_low $y_sink_high $strap_sink $strap_pair }
+    set load1_ends [la_loads1 $x_load1 $y_pair1]
+    set load2_ends [la_loads2 $x_load2]
+
+    # Metal5 columns, from the axis outwards
+    set x_sink_p [expr {$x_sink - $sink_width / 2.0 + 2.2}]
+    set x_sink_n [expr {$x_sink_p + 2.5}]
+    set x_nbias  [expr {$x_sink + 2.76}]
+    set x_tail1  [expr {$x_sink + 4.4}]
+    set x_tail2  [expr {$x_sink + 7.4}]
 
     # Straps
-    set edge [expr {$::track(tail1_low,width) / 2.0 + 0.6}]
+    set edge [expr {$x_sink + $sink_width / 2.0 + 2.0}]
+    set inner [expr {$x_sink - $sink_width / 2.0 - 0.3}]
     strap vss $strap_tail  -$edge $edge p
     strap vss $strap_tail2 -$edge $edge p
-    strap vss $strap_sink  -$edge $edge p
     strap vss $strap_rf    -$edge $edge p
     strap vdd $strap_vdd   -$edge $edge n
+    strap vss $strap_sink  -$edge -$inner p
+    strap vss $strap_sink  $inner $edge p
     strap vss $strap_pair  -$edge $edge p
     strap vdd $strap_top   -$edge $edge none
     foreach side {-1 1} {
         set x [expr {$side * ($edge - 0.3)}]
         vwire metal3 $x $strap_tail $strap_pair
-        foreach y [list $strap_tail $strap_tail2 $strap_sink $strap_rf $strap_pair] {
+        foreach y [list $strap_tail $strap_tail2 $strap_rf $strap_sink $strap_pair] {
             via2 $x $y
         }
         set x [expr {$side * ($edge - 1.0)}]
@@ -343,29 +411,43 @@ proc core {} {
     }
 
     # TIA inputs
-    set x_rf   [expr {0.5 * $resistor_pitch}]
-    set x_tia  [expr {$::track(pmos,width) / 2.0 + 0.8}]
-    set x_sink [expr {$::track(sink_low,width) / 2.0 + 0.5}]
+    # In each block an input runs the length of one row and takes one group of
+    # the other, joined on Metal4 near the centre. The near line joins the input
+    # of the side's rail to its track and Rf, the far line the other input.
+    set x_rf [expr {0.5 * $resistor_pitch}]
     lassign $rf_ends rf_low rf_high
-    foreach {side input} {-1 inp 1 inn} {
-        set x_in [expr {$side * $x_rf}]
-        set x_up [expr {$side * $x_tia}]
-        set x_end [expr {$side * $x_sink}]
-        set y_low [tap_track sink_low $input $x_end]
-        vwire metal3 $x_end $y_low [tap_track sink_high $input $x_end]
-        set y_high [tap_track sink_high $input $x_up]
-        via2 $x_in $rf_low
-        hwire metal3 $rf_low $x_in $x_up
-        if {$input eq "inp"} {
-            set top [tap_track pmos inp $x_up]
-        } else {
-            tap_track pmos inn $x_up
-            set top [tap_track nmos inn $x_up]
+    foreach {side input other block} {-1 inp inn left 1 inn inp right} {
+        set near [expr {$side * $x_near}]
+        set far  [expr {$side * $x_far}]
+        set low  sink_low_$block
+        set high sink_high_$block
+        foreach net [list $input $other] dx {-1.5 1.5} {
+            set x  [expr {$side * ($x_sink - $dx)}]
+            set ys {}
+            foreach row [list $low $high] {
+                set y [tap_track $row $net $x]
+                if {[lindex $::track($row,$net) 3] eq "metal3"} { via3 $x $y }
+                lappend ys $y
+            }
+            vwire metal4 $x {*}$ys
         }
-        vwire metal3 $x_up $y_high $top
-        if {[lindex $::track(sink_low,$input) 3] eq "metal3"} { via3 $x_end $y_low }
-        hwire metal4 $y_low $x_end [expr {$side * $edge}]
-        name_net $input metal4 [expr {$side * ($edge - 0.2)}] $y_low
+
+        via2 [expr {$side * $x_rf}] $rf_low
+        hwire metal3 $rf_low [expr {$side * $x_rf}] $near
+        via3 $near $rf_low
+        tap_track $low $input $near
+        narrow { set y [tap_track pmos [expr {$input eq "inp" ? "inp" : "inn,right"}] $near] }
+        via3 $near $y
+        narrow { vwire metal4 $near $rf_low $y }
+
+        set y_sink [tap_track $high $other $far]
+        narrow { set y [tap_track pmos [expr {$other eq "inp" ? "inp,right" : "inn"}] $far] }
+        via3 $far $y
+        vwire metal4 $far $y $y_sink
+
+        lassign $::track($low,$input) y x1 x2
+        hwire metal4 $y [expr {$side < 0 ? $x1 : $x2}] [expr {$side * $edge}]
+        name_net $input metal4 [expr {$side * ($edge - 0.2)}] $y
     }
 
     # TIA outputs, on Metal4 over the rows
@@ -373,64 +455,74 @@ proc core {} {
         set x [expr {$side * $x_rf}]
         via2 $x $rf_high
         via3 $x $rf_high
-        foreach row {pmos nmos pair1} {
-            set top [tap_track $row $output $x]
-            via3 $x $top
+        foreach row {pmos nmos} {
+            narrow { via3 $x [tap_track $row $output $x] }
         }
-        vwire metal4 $x $rf_high $top
+        narrow { set top [tap_track pair1 $output $x] }
+        via3 $x $top
+        narrow { vwire metal4 $x $rf_high $top }
         name_net $output metal4 $x [expr {($y_nmos + $strap_pair) / 2.0}]
     }
 
-    # Inner nodes of the sink strings
-    foreach {side net} {-1 sink_p 1 sink_n} {
-        set x [expr {$side * 9.0}]
-        vwire metal5 $x [tap_track5 sink_low $net $x] [tap_track5 sink_high $net $x]
+    # Inner nodes of the sink strings and bias, across Rf on Metal5
+    set y_cross [expr {$y_rf + 2.0}]
+    foreach {net x} [list sink_p $x_sink_p sink_n $x_sink_n nbias $x_nbias] {
+        foreach side {-1 1} block {left right} {
+            set xs [expr {$side * $x}]
+            tap_track5 sink_low_$block $net $xs
+            vwire metal5 $xs $y_cross [tap_track5 sink_high_$block $net $xs]
+        }
+        hwire metal5 $y_cross -$x $x
+        set y_cross [expr {$y_cross - 2.0}]
     }
-
-    # Bias on the axis
     set y_gates [tap_track5 tail1_low nbias 0]
     vwire metal3 0 $y_gates [tap_track tail1_high nbias 0]
-    vwire metal5 0 $y_gates [tap_track5 sink_high nbias 0]
-    foreach row {tail2 sink_low} { tap_track5 $row nbias 0 }
+    vwire metal5 0 $y_gates [expr {$y_cross + 2.0}]
+    tap_track5 tail2 nbias 0
     name_net nbias metal5 0 $strap_tail2
 
     # LA tails
-    # The stage-1 tail passes the TIA rows outside them and turns in at the end of
-    # its pair.
     foreach side {-1 1} {
         set x_pair [expr {$side * ($::track(pair1,width) / 2.0 - 1.2)}]
-        set x_side [expr {$side * ($x_tia + 1.5)}]
+        set x_side [expr {$side * $x_tail1}]
         tap_track5 tail1_high tail1 $x_side
         set y_pair [tap_track5 pair1 tail1 $x_pair]
         vwire metal5 $x_side [tap_track5 tail1_low tail1 $x_side] $y_pair
         hwire metal5 $y_pair $x_side $x_pair
     }
-    name_net xla_tail1 metal5 [expr {-$x_tia - 1.5}] $strap_tail2
-    foreach {side row} {-1 pair2_n 1 pair2_p} {
-        set x [expr {$side * ($x_pair2 + $strip)}]
-        vwire metal5 $x [tap_track5 tail2 tail2 $x] [tap_track5 $row tail2 $x]
+    name_net xla_tail1 metal5 [expr {-$x_tail1}] $strap_tail2
+    foreach side {-1 1} {
+        set x_pair [expr {$side * ($::track(pair2,width) / 2.0 - 1.2)}]
+        set x      [expr {$side * $x_tail2}]
+        set y_pair [tap_track5 pair2 tail2 $x_pair]
+        vwire metal5 $x [tap_track5 tail2 tail2 $x] $y_pair
+        hwire metal5 $y_pair $x $x_pair
     }
-    name_net xla_tail2 metal5 [expr {-$x_pair2 - $strip}] $strap_sink
+    name_net xla_tail2 metal5 [expr {-$x_tail2}] $strap_rf
 
     # Stage-1 outputs to the loads and to stage 2
-    foreach {side net row} {-1 stage1_n pair2_p 1 stage1_p pair2_n} {
-        set x [expr {$side * $resistor_pitch / 2.0}]
-        lassign $load1_ends low high
-        via2 $x $low
-        vwire metal3 $x $low [tap_track pair1 $net $x]
-        vwire metal2 $x $high $strap_top
-        set x [expr {-$side * $x_gap}]
-        vwire metal3 $x [tap_track pair1 $net $x] [tap_track $row $net $x]
+    foreach {side net} {-1 stage1_n 1 stage1_p} ends $load1_ends {
+        lassign $ends low high
+        set x    [expr {$side * $x_gap}]
+        set load [expr {$side * $x_load1}]
+        set y    [tap_track pair1 $net $x]
+        vwire metal3 $x $y [tap_track pair2 $net $x]
+        hwire metal3 $y $x $load
+        vwire metal3 $load $y $low
+        via2 $load $low
+        vwire metal2 $load $high $strap_top
     }
 
     # Stage-2 outputs
-    foreach {side net row} {-1 outn pair2_n 1 outp pair2_p} {
-        set x [expr {$side * ($x_pair2 - $strip)}]
-        lassign $load2_ends low high
-        via2 $x $low
-        vwire metal3 $x $low [tap_track $row $net $x]
-        vwire metal2 $x $high $strap_top
-        name_net $net metal3 $x [expr {$low - 0.3}]
+    foreach {side net} {-1 outn 1 outp} ends $load2_ends {
+        lassign $ends low high
+        lassign $::track(pair2,$net) y x1 x2
+        set x [expr {$side * $x_load2}]
+        hwire metal2 $y $x [expr {$side < 0 ? $x1 : $x2}]
+        name_net $net metal2 $x $y
+        set x_vdd [expr {$side * ($edge - 1.0)}]
+        hwire metal2 $low $x $x_vdd
+        via2 $x_vdd $low
     }
 }
 
@@ -443,5 +535,6 @@ snap internal
 box values 0 0 0 0
 load brurx_afe
 core
+write_fingers brurx_afe_fingers.txt
 write_views brurx_afe {inp inn tiap tian outp outn nbias vdd vss}
 quit -noprompt

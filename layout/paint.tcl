@@ -11,6 +11,7 @@ set track_width     0.3
 set device_gap      0.6
 set strap_height    0.8
 set finger_space    0.38
+set fingers         {}
 
 # ------------------------------------------------------------------------------
 # Painting
@@ -228,7 +229,11 @@ proc mos_row {row type w l x y strap strap_y groups source drains gates {outer {
 # the diffusion as net and offset. A dummy shorts its gate and both strips to
 # the source, on the side "strap", and rail sources run there to strap_y.
 # The contacts cover "cover" percent of each strip, which shortens the Metal1
-# that runs beside the gates and the strips of the other net.
+# that runs beside the gates and the strips of the other net. With "swap" set,
+# the heads of the right half take the other gate's track, so the two gate
+# tracks change places at the centre, where the caller joins them, and the
+# right half of a track is recorded as "net,right". Each active finger's gate
+# edges and the ends of its diffusion are recorded in ::fingers.
 
 proc poly_head {x1 x2 edge side} {
     rect poly $x1 [expr {$edge + $side * 0.07}] $x2 [expr {$edge + $side * 0.37}]
@@ -239,7 +244,7 @@ proc poly_head {x1 x2 edge side} {
 }
 
 proc cc_row {row type w l cover x y order source drains gates sides over gate_tracks strap strap_y
-        {dummies 1}} {
+        {dummies 1} {swap 0}} {
     set pitch [expr {$l + $::finger_space}]
     set nf    [expr {2 * [llength $order] + 2 * $dummies}]
     box values 0 0 0 0
@@ -285,6 +290,7 @@ proc cc_row {row type w l cover x y order source drains gates sides over gate_tr
     }
 
     # Drains and gates
+    set diffusion [expr {($nf * $pitch + 0.3) / 2.0}]
     set pair 0
     foreach rail $order {
         set dx    [strip_x $x $l $nf [expr {$dummies + 2 * $pair + 1}]]
@@ -293,13 +299,24 @@ proc cc_row {row type w l cover x y order source drains gates sides over gate_tr
         set side  [lindex $sides $rail]
         via1 $dx $track_y($drain)
         lappend reach($drain) $dx
+        set key $gate
+        if {$swap && $dx > $x} {
+            set key "$gate,right"
+            set track_y($key) $track_y([lindex $gates [expr {1 - $rail}]])
+            set layer($key)   $layer($gate)
+        }
         set edge [expr {$y + $side * $w / 2.0}]
         set cy   [poly_head [expr {$dx - $pitch / 2.0 - $l / 2.0}] \
                       [expr {$dx + $pitch / 2.0 + $l / 2.0}] $edge $side]
         rect metal1 [expr {$dx - 0.13}] [expr {$cy - $side * 0.08}] \
-            [expr {$dx + 0.13}] $track_y($gate)
-        if {$layer($gate) eq "metal2"} { via1 $dx $track_y($gate) }
-        lappend reach($gate) $dx
+            [expr {$dx + 0.13}] $track_y($key)
+        if {$layer($key) eq "metal2"} { via1 $dx $track_y($key) }
+        lappend reach($key) $dx
+        foreach finger {-1 1} {
+            set gx [expr {$dx + $finger * $pitch / 2.0}]
+            lappend ::fingers [list $row $gate [expr {$gx - $l / 2.0}] [expr {$gx + $l / 2.0}] \
+                                   [expr {$x - $diffusion}] [expr {$x + $diffusion}]]
+        }
         incr pair
     }
 
@@ -367,6 +384,16 @@ proc resistor {name w l x y} {
         rect metal2 [expr {$x - 0.18}] [expr {$end - 0.25}] [expr {$x + 0.18}] [expr {$end + 0.25}]
     }
     return $ends
+}
+
+# One line a finger of the common-centroid rows: row, gate, gate edges and
+# diffusion ends in um
+proc write_fingers {file} {
+    set out [open $file w]
+    foreach finger $::fingers {
+        puts $out [format "%-10s %-10s %9.3f %9.3f %9.3f %9.3f" {*}$finger]
+    }
+    close $out
 }
 
 # ------------------------------------------------------------------------------

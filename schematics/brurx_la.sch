@@ -49,12 +49,12 @@ C {devices/lab_pin.sym} 870 0 0 0 {name=l18 lab=outn}
 C {sg13g2_pr/rppd.sym} 1100 0 1 0 {name=R4 w=1e-6 l=10.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1130 0 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1070 0 0 0 {name=l20 lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=M3 l=0.25u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=M3 l=0.25u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 90 0 0 {name=l21 lab=outn}
 C {devices/lab_pin.sym} 780 120 0 0 {name=l22 lab=stage1_p}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l23 lab=tail2}
 C {devices/lab_pin.sym} 820 120 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=M4 l=0.25u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=M4 l=0.25u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 90 0 0 {name=l25 lab=outp}
 C {devices/lab_pin.sym} 1080 120 0 0 {name=l26 lab=stage1_n}
 C {devices/lab_pin.sym} 1120 150 0 0 {name=l27 lab=tail2}

@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -90 0 0 {name=l1 lab=out}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M1 l=0.13u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 10 0 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 40 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l7 lab=vss}

@@ -68,6 +68,47 @@ class NodeCapacitance(unittest.TestCase):
 
 
 # ------------------------------------------------------------------------------
+# Input balance
+# ------------------------------------------------------------------------------
+# inp carries 2.5 fF, 0.7 of it to vdd, and inn 3.0 fF, 0.2 of it to vdd.
+
+BALANCE = FLAT.replace("C0 inp vss 2f", "C0 inp vss 1.3f\nC4 inp vdd 0.7f").replace(
+    "X9 inn vss cparasitic c=3f", "X9 inn vss cparasitic c=2.8f\nC8 vdd inn 0.2f")
+
+
+def balance(text):
+    return wiring.input_balance(flatten(parse(text), "brurx_afe"))
+
+
+class InputBalance(unittest.TestCase):
+
+    def test_known_answer(self):
+        found = balance(BALANCE)
+        self.assertAlmostEqual(found["input_difference_ff"], -0.5, places=9)
+        self.assertAlmostEqual(found["input_vdd_difference_ff"], 0.5, places=9)
+
+    def test_inputs_swapped(self):
+        found = balance(swap_rails(BALANCE))
+        self.assertAlmostEqual(found["input_difference_ff"], 0.5, places=9)
+        self.assertAlmostEqual(found["input_vdd_difference_ff"], -0.5, places=9)
+
+    def test_equal_loads_read_zero(self):
+        text = BALANCE.replace("X9 inn vss cparasitic c=2.8f", "X9 inn vss cparasitic c=1.8f").replace(
+            "C8 vdd inn 0.2f", "C8 vdd inn 0.7f")
+        found = balance(text)
+        self.assertAlmostEqual(found["input_difference_ff"], 0.0, places=9)
+        self.assertAlmostEqual(found["input_vdd_difference_ff"], 0.0, places=9)
+
+    def test_missing_input_fails(self):
+        with self.assertRaises(MeasureError):
+            balance("\n".join(line for line in BALANCE.splitlines() if " inn " not in line + " "))
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(MeasureError):
+            balance(BALANCE.replace("C4 inp vdd 0.7f", "C4 inp vdd 0.7f?"))
+
+
+# ------------------------------------------------------------------------------
 # Edge fingers
 # ------------------------------------------------------------------------------
 # One row of w = 3u fingers: a shared strip reads 0.57p and 3.38u, an end strip
@@ -167,3 +208,78 @@ X4 xla_stage1_n tiap xla_tail1 vss sg13_lv_nmos ad=1.1875p pd=6.63u as=1.1875p p
 X5 xla_stage1_p tian xla_tail1 vss sg13_lv_nmos ad=2.125p pd=13.18u as=1.1875p ps=6.63u w=6.25u l=0.35u
 .ends
 """
+
+
+# ------------------------------------------------------------------------------
+# End stress
+# ------------------------------------------------------------------------------
+# One row of six fingers 0.1 um long on a diffusion from 0 to 3.0 um, rail p
+# in the two outer fingers. Rail p: SA, SB of 0.4, 2.5 and 2.5, 0.4; rail n
+# 0.9, 2.0 and 1.6, 1.3 and 2.0, 0.9 and 1.3, 1.6, so the means are
+# 1/0.4 + 1/2.5 = 2.9 and (1/0.9 + 1/2.0 + 1/1.3 + 1/1.6) / 2 about 1.5024.
+
+FINGERS = """nmos inp 0.40 0.50 0.0 3.0
+nmos inn 0.90 1.00 0.0 3.0
+nmos inn 1.30 1.40 0.0 3.0
+nmos inn 1.60 1.70 0.0 3.0
+nmos inn 2.00 2.10 0.0 3.0
+nmos inp 2.50 2.60 0.0 3.0
+"""
+ONE_ROW = [("tia_nmos", "nmos", "inp", "inn")]
+RAIL_N  = (1 / 0.9 + 1 / 2.0 + 1 / 1.3 + 1 / 1.6) / 2
+
+
+def stress(text):
+    return wiring.end_stress(wiring.read_fingers(text), ONE_ROW)
+
+
+class EndStress(unittest.TestCase):
+
+    def test_known_answer(self):
+        found = stress(FINGERS)
+        self.assertAlmostEqual(found["tia_nmos_stress_p"], 2.9, places=9)
+        self.assertAlmostEqual(found["tia_nmos_stress_n"], RAIL_N, places=9)
+        self.assertAlmostEqual(found["tia_nmos_stress_difference_pct"],
+                               round(100 * (2.9 - RAIL_N) / RAIL_N, 2), places=9)
+
+    def test_rails_swapped(self):
+        found = stress(swap_rails(FINGERS))
+        self.assertAlmostEqual(found["tia_nmos_stress_p"], RAIL_N, places=9)
+        self.assertAlmostEqual(found["tia_nmos_stress_n"], 2.9, places=9)
+        self.assertLess(found["tia_nmos_stress_difference_pct"], -40)
+
+    def test_point_symmetric_order_balances(self):
+        text = "".join(f"nmos {gate} {0.4 + 0.5 * i:.2f} {0.5 + 0.5 * i:.2f} 0.0 4.4\n"
+                       for i, gate in enumerate(["inp", "inn", "inn", "inp", "inn", "inp", "inp", "inn"]))
+        found = stress(text)
+        self.assertAlmostEqual(found["tia_nmos_stress_p"], found["tia_nmos_stress_n"], places=9)
+        self.assertEqual(found["tia_nmos_stress_difference_pct"], 0.0)
+
+    def test_mirrored_order_is_unequal(self):
+        text = "".join(f"nmos {gate} {0.4 + 0.5 * i:.2f} {0.5 + 0.5 * i:.2f} 0.0 4.4\n"
+                       for i, gate in enumerate(["inp", "inn", "inn", "inp", "inp", "inn", "inn", "inp"]))
+        self.assertGreater(stress(text)["tia_nmos_stress_difference_pct"], 10)
+
+    def test_missing_rail_fails(self):
+        with self.assertRaises(MeasureError):
+            stress("\n".join(line for line in FINGERS.splitlines() if " inn " not in line))
+
+    def test_missing_row_fails(self):
+        with self.assertRaises(MeasureError):
+            stress(FINGERS.replace("nmos ", "pmos "))
+
+    def test_garbled_number_fails(self):
+        with self.assertRaises(MeasureError):
+            wiring.read_fingers(FINGERS.replace("1.30 1.40", "1.30 1.4o"))
+
+    def test_short_line_fails(self):
+        with self.assertRaises(MeasureError):
+            wiring.read_fingers(FINGERS.replace("nmos inn 1.30 1.40 0.0 3.0", "nmos inn 1.30 1.40 0.0"))
+
+    def test_gate_outside_diffusion_fails(self):
+        with self.assertRaises(MeasureError):
+            wiring.read_fingers(FINGERS.replace("2.50 2.60 0.0 3.0", "2.50 3.20 0.0 3.0"))
+
+    def test_empty_file_fails(self):
+        with self.assertRaises(MeasureError):
+            stress("")
