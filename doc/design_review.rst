@@ -436,3 +436,111 @@ gives each finding in the same form.
        1.58 um keeps the injected current inside the window.
      - Row injector_16u (stretch) exists. The injector is not drawn yet, so
        its drawn ratio is not tested yet.
+
+6 Findings on the repaired core and the plan for the trim
+=========================================================
+
+The repaired core was read against its sign-off run, its run folders and
+copies of the channel deck with the full overlap on every extracted device,
+and the plan for the offset trim, the cell prefix and the model's timing was
+read against the landed files. The table below gives the findings that the
+drawing of the other blocks and the model's repairs answer. Findings 38, 39,
+41, 42 and 43 bear on the offset trim, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - The slicer's full-overlap rows judged nothing. The slicer was a
+       schematic, its input a table of LA levels typed in from another run,
+       and the bench set no device.
+     - serious
+     - The whole channel runs at 8 uA pp on the full-overlap netlist of the
+       four extracted blocks, and the bench fails unless it set every
+       transistor of the netlist. The typed-in levels are gone.
+     - Bench channel_full_overlap with rows slicer_settle_full_overlap,
+       dout_setup_full_overlap, sample_setup_full_overlap and
+       sample_hold_full_overlap at every corner, and bench
+       selftest_full_overlap with row sample_ui_full_overlap at ff_cold.
+       They exist.
+   * - 31
+     - The inputs were loaded unequally, 13.59 against 15.35 fF in total and
+       1.42 against 2.50 fF to vdd, from different contact tracks.
+     - moderate
+     - Both inputs run on Metal2 tracks between the TIA rows that swap
+       places at the axis.
+     - Rows wiring_input_balance (0.5 fF) and wiring_input_vdd_balance
+       (0.3 fF). They exist and are met.
+   * - 32
+     - The matched rows were D A A B B B B A A D, a systematic stress
+       offset that the models cannot show, and the LA stage-2 pair was two
+       mirrored devices.
+     - moderate
+     - Two dummies at each end and the order A B B A B A A B in every
+       matched row, and the stage-2 pair common centroid.
+     - The wiring bench prints each rail's mean of 1/SA + 1/SB from the
+       drawn rows, and the datasheet's matching table gives them. They
+       exist.
+   * - 33
+     - The model bench sampled 1.022 ns after the bit starts at tt, the
+       channel about 1.196 ns, so the bathtub's zero lay at an instant the
+       chip does not use.
+     - serious
+     - The model bench clocks at the phase of channel_prbs and times the
+       model's clock-to-sample delay on the clock chain and the slicer at
+       its corner. The records are rerun.
+     - Row model_eye_agreement, make long-prbs and make bathtub. The row
+       misses at ss_hot (design failures, Section 6.5).
+   * - 34
+     - The model's one pole lay 6 % to 16 % below the transistors'
+       bandwidth, and no row compared bandwidth or time response.
+     - serious
+     - A second-order section fitted to the AC run of the blocks, and rows
+       on the bandwidth and on the output at the decision instants.
+     - Rows model_bw_agreement and model_eye_agreement. They exist.
+   * - 35
+     - The self-test run cost about 12 core-minutes a corner against 2.5
+       for a channel run of similar length.
+     - moderate
+     - The logic runs through d_cosim as a Verilator library. The bridges
+       set most of the remaining cost (design failures, Section 7.4).
+     - .ci/run prints the core-minutes of the whole test and of each bench.
+       It exists.
+   * - 36
+     - doc/mismatch.txt predated the repaired core, the README quoted the
+       run of an earlier commit, and the ss_cold retiming rows rested on an
+       unwritten choice of Liberty.
+     - moderate
+     - make mismatch rerun, the README quotes the run of its own commit,
+       and the choice is written beside the rows and in the datasheet.
+     - Records. They exist.
+   * - 37
+     - The bandwidth margin on the bound rests on estimated loads between
+       the blocks, and the channel top is not drawn.
+     - moderate
+     - signoff/pending lists the undrawn channel top, and the sinks sit
+       beside the TIA rows.
+     - signoff/pending and the wiring rows. They exist.
+   * - 40
+     - A fit on the pre_layout = 0 run would be 16 % to 19 % faster than
+       the bound, and the model's clock-to-sample delay was a fixed 321 ps.
+     - moderate
+     - The fit and the bandwidth row on the full-overlap bound, and the
+       clock chain and the slicer timed in the model bench.
+     - Rows model_bw_agreement and model_eye_agreement. They exist.
+   * - 44
+     - With four fingers a rail the TIA NMOS can only be A B B A, which
+       leaves rail A at the ends, and interleaving adds A-B boundaries that
+       couple the rails.
+     - moderate
+     - Eight fingers a rail of 1.5 um in the order A B B A B A A B. The
+       order A B B A A B B A that the plan named still differs by 21.7 %,
+       since a mirror-symmetric order puts one rail at both ends.
+     - Matching figures of the wiring bench, and the row wiring_inputs,
+       which misses at 2.261 fF against 1 fF (design failures, Section 5.8).

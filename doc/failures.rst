@@ -615,6 +615,43 @@ twice its length is one finger width where the strip is shared and two where
 it ends the diffusion. Every active finger of the three rows now sits
 between two others.
 
+5.8 Balanced rows and mirrored inputs
+-------------------------------------
+
+The common-centroid rows were D A A B B B B A A D, so rail A's fingers sat
+one or two pitches from the diffusion ends. Each rail's mean of 1/SA + 1/SB
+over its fingers, worked out from the drawn rows, was 0.847 against 0.458
+per um in the TIA PMOS row and 1.197 against 0.798 in the TIA NMOS row. The
+orders A B B A A B B A with eight fingers a rail and A B B A with two
+dummies at each end still differ by 21.7 % and 29 %, since a
+mirror-symmetric order puts one rail at both ends. The point-symmetric order
+A B B A B A A B with two dummies at each end balances the two rails exactly
+and keeps one centroid, so the TIA rows, the LA stage-1 pair and the LA
+stage-2 pair, now one common-centroid row on the axis, are drawn that way,
+with the TIA NMOS at eight fingers of 1.5 um a rail.
+
+A first try of these orders with the old inputs read 12.13 fF on tiap and
+14.0 fF on inp in the wiring bench, against 9.85 fF and 13.59 fF, since each
+rail's tracks now span the whole row. Both inputs now run on Metal2 tracks
+between the PMOS and NMOS rows that swap places at the axis, and the sinks
+sit in two mirrored blocks beside the TIA rows. The inputs then differ by
+0.015 fF in total and by 0.0008 fF to vdd, against 1.76 fF and 1.08 fF
+before. The attempts on the node rows, in the wiring bench at tt, were
+these: NMOS contacts on 60 % and then 40 % of each strip (tiap 11.48 fF),
+PMOS contacts on 20 % (tiap 11.24 fF, tiap to tian 2.84 fF), drain tracks on
+Metal3 and straps pulled closer to the rows (both failed DRC), each input's
+two sink rows joined inside the block rather than by long stubs (inp 16.53
+to 15.35 fF, inp to inn 4.27 to 3.29 fF), Rf folded into two strips (inp
+13.46 fF, which tia_stb's break of the loop at one rppd does not allow, and
+two heads add 70 Ohm), the tian NMOS track beside the row (tiap 10.54 fF,
+tian 12.31 fF), and last minimum-width tracks with the NMOS drain tracks 0.4
+um off the row's centre. The last gives inp 14.25 fF, inn 14.23 fF, tiap
+10.82 fF, tian 11.05 fF and 2.261 fF from inp to inn. tiap, met before, now
+misses its 10 fF budget by 0.82 fF, and interleaving the stage-1 gate tracks
+costs 0.64 fF of it. TIA bandwidth on the full-overlap bound at ss_cold fell
+from 527.5 MHz to 505.0 MHz in the same tree, and tia_ac reads 587.0 MHz
+there. The four node rows and the coupling row stay open with these figures.
+
 6 Channel model
 ===============
 
