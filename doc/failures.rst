@@ -465,6 +465,21 @@ has reached the diodes. The table below gives each case with its result.
 
 Hand runs of the same cases on the schematic passed with no error too.
 
+4.3 Sample position on the full-overlap bound
+---------------------------------------------
+
+The self-test's sampling position was first read on the full-overlap bound
+at ff_cold alone, where the injected data arrive earliest, and read 0.394 UI
+there with every block extracted. A run of the same bench at ss_cold, where
+the front end is slowest, read 0.185 UI against the plan's 0.3 UI, while the
+self-test still passed with no error, and the selftest run with pre_layout =
+0 reads 0.315 UI at ss_cold. The slower TIA and LA on the bound move the
+crossings of the injected data towards the next sampling edge. The row now
+runs at ff_cold and ss_cold and stays open. A longer delay chain before
+clk_sample would move the edge away, but it would take the same time from
+the dout flop's setup margin on the bound at ss_hot, which reads 0.236 ns
+against 0.2 ns, so no change is in yet.
+
 5 Drawn core
 ============
 
