@@ -828,3 +828,25 @@ The first DRC of the injector failed Metal2's minimum area at three stacks
 of Via1 and Via2 and found a 0.085 um Metal1 notch between the PMOS drain
 strips and the output lines. Each stack has a short piece of Metal2, and the
 drain jog covers the whole height of the strip.
+
+8.3 Slicer timing on the full-overlap bound
+-------------------------------------------
+
+The first drawn slicer met its own sign-off, but copies of the channel deck
+at ss_hot with pre_layout = 1 on every device, and the other blocks as
+schematics, read 507 ps of SR latch settling and 0.110 ns of dout setup
+margin against 450 ps and 0.2 ns. With the slicer's extracted wiring deleted
+the same copies read 369.3 ps and 0.250 ns, so the wiring set the miss.
+Deleting one group at a time gained 33 ps on the latch nodes, 34 ps on the
+buffer and set nodes, 23 ps on the pair drains and the tail and 12 ps on the
+clock. Moving the clock away from the inputs, running the digital wiring on
+two metals and q and qb on Metal3 over the rows brought the copies to 479.5
+ps and 0.136 ns. In copies with devices widened in the extracted netlist,
+only a wider first buffer after the latch paid (459.6 ps with 1.75 times its
+width), while wider second buffers, latch devices or SR latch devices each
+read 488 to 496 ps, since they load the nodes before them. The first buffer
+is drawn at 2.1 um and 1.4 um and the second at 1.5 um. The copies then read
+470.0 ps and 0.154 ns with the schematic core, and the channel_full_overlap
+run with every block extracted and the redrawn core of Section 5.8 reads
+437.9 ps and 0.256 ns at ss_hot. No run split that gain between the slicer's
+buffers and the redrawn core.

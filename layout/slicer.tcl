@@ -17,9 +17,9 @@ set latch_n_w       1.0
 set latch_n_l       0.25
 set latch_p_w       1.0
 set reset_w         0.75
-set buffer1_p_w     1.2
-set buffer1_n_w     0.8
-set buffer2_w       1.0
+set buffer1_p_w     2.1
+set buffer1_n_w     1.4
+set buffer2_w       1.5
 set set_p_w         1.0
 set hold_p_w        0.3
 set stack_w         1.0
@@ -188,15 +188,17 @@ set strap_vdd       13.65
 set y_q_line        14.85
 set y_digital_p     15.2
 set y_landing       15.6
-set y_q             16.35
-set y_buf_p         16.35
-set y_set           16.35
-set y_buf_n         17.0
-set y_qb            17.0
-set y_digital_n     18.1
-set y_qb_line       18.45
-set y_mid           19.25
-set strap_high      20.25
+set y_buffer_top    16.4
+set y_q             16.95
+set y_buf_p         16.95
+set y_set           16.95
+set y_buf_n         17.6
+set y_qb            17.6
+set y_digital_n     18.7
+set y_buffer_bottom 18.3
+set y_qb_line       19.05
+set y_mid           19.85
+set strap_high      20.85
 set x_edge          8.9
 set x_ground        8.3
 set x_clock         6.3
@@ -301,11 +303,13 @@ proc latch_half {side fall latch other} {
 # axis on Metal3 lines over the PMOS and NMOS rows, far apart, since they swing
 # against each other. The first buffer
 # takes its gate a strip beyond its source, towards the axis, so the latch node
-# runs a strip further from the buffer output that swings against it.
+# runs a strip further from the buffer output that swings against it. The
+# buffers keep their edge at the heads, so a wider one grows towards the strap.
 
 proc digital_half {side latch buf other_buf set out outb mid} {
     global buffer1_p_w buffer1_n_w buffer2_w set_p_w hold_p_w stack_w pull_w digital_l
     global y_digital_p y_digital_n y_landing y_set y_mid y_buf_p y_latch_p y_qb line
+    global y_buffer_top y_buffer_bottom
     global strap_vdd strap_high track
     set s $side
     set vdd  [list vdd $strap_vdd]
@@ -318,10 +322,12 @@ proc digital_half {side latch buf other_buf set out outb mid} {
 
     set gate [list $latch $y_landing {} landing4]
     set x    [expr {$s * 2.625}]
-    fingers ${buf}_pmos pmos $buffer1_p_w $digital_l 1 $x $y_digital_p \
+    fingers ${buf}_pmos pmos $buffer1_p_w $digital_l 1 $x \
+        [expr {$y_buffer_top - $buffer1_p_w / 2.0}] \
         [outward $s [list $vdd [list $buf $track($buf)]]] \
         [list [list 0 0 1 [expr {$s * 1.89}] $gate]]
-    fingers ${buf}_nmos nmos $buffer1_n_w $digital_l 1 $x $y_digital_n \
+    fingers ${buf}_nmos nmos $buffer1_n_w $digital_l 1 $x \
+        [expr {$y_buffer_bottom + $buffer1_n_w / 2.0}] \
         [outward $s [list $vss [list $buf $track($buf)]]] \
         [list [list 0 0 -1 [expr {$s * 1.89}] $gate]]
     riser4 [expr {$s * 1.89}] $track($latch) $y_landing $y_latch_p
@@ -329,10 +335,12 @@ proc digital_half {side latch buf other_buf set out outb mid} {
 
     set gate [list $buf $track($buf)]
     set x    [expr {$s * 4.035}]
-    fingers ${set}_pmos pmos $buffer2_w $digital_l 1 $x $y_digital_p \
+    fingers ${set}_pmos pmos $buffer2_w $digital_l 1 $x \
+        [expr {$y_buffer_top - $buffer2_w / 2.0}] \
         [outward $s [list $vdd [list $set $y_set]]] \
         [list [list 0 0 1 [expr {$s * 3.78}] $gate]]
-    fingers ${set}_nmos nmos $buffer2_w $digital_l 1 $x $y_digital_n \
+    fingers ${set}_nmos nmos $buffer2_w $digital_l 1 $x \
+        [expr {$y_buffer_bottom + $buffer2_w / 2.0}] \
         [outward $s [list $vss [list $set $y_set]]] \
         [list [list 0 0 -1 [expr {$s * 3.78}] $gate]]
 
@@ -361,7 +369,7 @@ proc digital_half {side latch buf other_buf set out outb mid} {
 
 proc slicer {} {
     global strap_low strap_vdd strap_high x_edge x_ground x_clock
-    global y_tail y_pair y_latch y_reset y_digital_p y_clock_high
+    global y_tail y_pair y_latch y_reset y_buffer_top y_clock_high
     global y_inp y_inn y_q_line y_qb_line
 
     tail_row
@@ -392,7 +400,7 @@ proc slicer {} {
     strap vdd $strap_vdd  -$x_edge $x_edge n
     strap vss $strap_high -$x_edge $x_edge p
     rect nwell [expr {-$x_edge - 0.3}] [expr {$y_reset - 0.81}] \
-        [expr {$x_edge + 0.3}] [expr {$y_digital_p + 0.91}]
+        [expr {$x_edge + 0.3}] [expr {$y_buffer_top + 0.31}]
     foreach side {-1 1} {
         set x [expr {$side * $x_ground}]
         riser $x $strap_low $strap_high

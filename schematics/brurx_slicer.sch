@@ -86,53 +86,53 @@ C {devices/lab_pin.sym} 520 150 0 0 {name=l44 lab=vdd}
 T {matched to M10} 540 130 0 0 0.2 0.2 {}
 T {Two inverters buffer each latch node. Both nodes then see the same load in reset
 whatever the SR state, and the delay keeps q still past the flop hold.} -200 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 100 0 0 {name=M20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 100 0 0 {name=M20 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 70 0 0 {name=l45 lab=buf_p}
 C {devices/lab_pin.sym} -780 130 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} -820 100 0 0 {name=l47 lab=latch_p}
 C {devices/lab_pin.sym} -780 100 0 0 {name=l48 lab=vss}
-T {first buffer, narrow so it loads the latch node little,
-trip point about half the supply} -760 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -50 0 0 {name=M21 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first buffer, 1.4u for the drawn buf wiring and the gates it drives,
+more than the latch node loses to its larger gate, trip point about half the supply} -760 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -50 0 0 {name=M21 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 -20 0 0 {name=l49 lab=buf_p}
 C {devices/lab_pin.sym} -780 -80 0 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} -820 -50 0 0 {name=l51 lab=latch_p}
 C {devices/lab_pin.sym} -780 -50 0 0 {name=l52 lab=vdd}
-T {1.2u for the rising edge that drives a set,
-a 5 mV decision leaves the other side under 0.2 V} -760 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1100 100 0 0 {name=M22 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.1u for the rising edge that drives a set
+into the drawn buf wiring and the gates on it} -760 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 100 0 0 {name=M22 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1080 70 0 0 {name=l53 lab=buf_n}
 C {devices/lab_pin.sym} -1080 130 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} -1120 100 0 0 {name=l55 lab=latch_n}
 C {devices/lab_pin.sym} -1080 100 0 0 {name=l56 lab=vss}
 T {matched to M20} -1060 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -50 0 0 {name=M23 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -50 0 0 {name=M23 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1080 -20 0 0 {name=l57 lab=buf_n}
 C {devices/lab_pin.sym} -1080 -80 0 0 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} -1120 -50 0 0 {name=l59 lab=latch_n}
 C {devices/lab_pin.sym} -1080 -50 0 0 {name=l60 lab=vdd}
 T {matched to M21} -1060 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 400 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 400 0 0 {name=M24 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 370 0 0 {name=l61 lab=set_n}
 C {devices/lab_pin.sym} -780 430 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} -820 400 0 0 {name=l63 lab=buf_p}
 C {devices/lab_pin.sym} -780 400 0 0 {name=l64 lab=vss}
-T {second buffer, 1u for a fast fall of set_n,
-the edge that sets q} -760 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 250 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second buffer, 1.5u for a fast fall of set_n,
+the edge that sets q, into the drawn set wiring} -760 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 250 0 0 {name=M25 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 280 0 0 {name=l65 lab=set_n}
 C {devices/lab_pin.sym} -780 220 0 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} -820 250 0 0 {name=l67 lab=buf_p}
 C {devices/lab_pin.sym} -780 250 0 0 {name=l68 lab=vdd}
 T {as wide as the NMOS, its rising edge
 only restores set_n during reset} -760 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1100 400 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 400 0 0 {name=M26 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1080 370 0 0 {name=l69 lab=reset_n}
 C {devices/lab_pin.sym} -1080 430 0 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} -1120 400 0 0 {name=l71 lab=buf_n}
 C {devices/lab_pin.sym} -1080 400 0 0 {name=l72 lab=vss}
 T {matched to M24} -1060 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 250 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 250 0 0 {name=M27 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1080 280 0 0 {name=l73 lab=reset_n}
 C {devices/lab_pin.sym} -1080 220 0 0 {name=l74 lab=vdd}
 C {devices/lab_pin.sym} -1120 250 0 0 {name=l75 lab=buf_n}
