@@ -1,5 +1,5 @@
 # ==============================================================================
-# run_time.py                     core-minutes of each bench of a sign-off run
+# run_time.py                   wall minutes of each bench of a sign-off run
 # ==============================================================================
 
 import pathlib
@@ -12,11 +12,14 @@ from benches.waveform import MeasureError
 # ------------------------------------------------------------------------------
 # signoff gives every simulation a folder of its own under spec, which holds
 # the log of its deck (run.log) or of its command (command.log). Each run takes
-# one thread, so its core time is taken as the span from the first file
-# written there to the last. Where runs shared a core the span overstates it. A planted fault reruns its row in faults/NAME/run/spec, and the
-# run.log beside that folder is the log of the whole rerun, not a simulation.
+# one thread, and its wall time is the span from the first file written there
+# to the last. Runs that share the cores with others run longer, so the spans
+# overstate the processor time, which .ci/run prints for the whole test. A
+# planted fault reruns its row in faults/NAME/run/spec, and the run.log beside
+# that folder is the log of the whole rerun, not a simulation.
 
-LOGS = ("run.log", "command.log")
+LOGS    = ("run.log", "command.log")
+CONFIGS = ("brurx", "afe", "slicer", "injector", "bias")
 
 
 def run_folders(root):
@@ -67,12 +70,12 @@ def report(roots):
         for bench, (runs, minutes) in sorted(tally(root).items()):
             lines.append(f"{pathlib.Path(root).name:<10} {bench:<36} {runs:>5} {minutes:>8.1f}")
             total += minutes
-    header = f"{'config':<10} {'bench':<36} {'runs':>5} {'core-min':>8}"
-    return [header] + lines + [f"{'':<10} {'simulation in all':<36} {'':>5} {total:>8.1f}"]
+    header = f"{'config':<10} {'bench':<36} {'runs':>5} {'wall-min':>8}"
+    return [header] + lines + [f"{'':<10} {'wall time of every run':<36} {'':>5} {total:>8.1f}"]
 
 
 if __name__ == "__main__":
     try:
-        print("\n".join(report(sys.argv[1:] or ["build/signoff/brurx", "build/signoff/afe"])))
+        print("\n".join(report(sys.argv[1:] or [f"build/signoff/{name}" for name in CONFIGS])))
     except (MeasureError, OSError) as error:
         sys.exit(f"run_time: {error}")

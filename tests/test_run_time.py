@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_run_time.py                core-minutes of each bench of a sign-off run
+# test_run_time.py              wall minutes of each bench of a sign-off run
 # ==============================================================================
 
 import os
