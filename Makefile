@@ -142,7 +142,7 @@ mismatch: all
 	    --samples $(MISMATCH_SEEDS) $(MISMATCH_FLAGS) --out build/mismatch
 	python3 -m benches.mismatch build/mismatch $(MISMATCH_SEEDS) doc/mismatch.txt \
 	    "channel_prbs at tt, 8 uA pp, 10 uA background, $(MISMATCH_SEEDS) fixed seeds of mismatch" \
-	    "netlist: $(if $(findstring --schematic,$(MISMATCH_FLAGS)),schematic,extracted afe)" ""
+	    "netlist: $(if $(findstring --schematic,$(MISMATCH_FLAGS)),schematic,four extracted blocks)" ""
 
 clean:
 	rm -rf build
@@ -150,8 +150,8 @@ clean:
 # ------------------------------------------------------------------------------
 # Datasheet plots
 # ------------------------------------------------------------------------------
-# These run outside CI. CONFIG gives afe its layout, so the curves come from
-# the extracted afe. PLOT_PYTHON must have matplotlib, which only the plots
+# These run outside CI. CONFIG gives every block its layout, so the curves come from
+# the extracted blocks. PLOT_PYTHON must have matplotlib, which only the plots
 # need. By default it is a virtual environment under build, made once from
 # PyPI. Its stamp is written only after matplotlib imports, so a failed install
 # is retried on the next call.
@@ -192,7 +192,7 @@ crossings: all
 # ------------------------------------------------------------------------------
 # Long runs on the channel model
 # ------------------------------------------------------------------------------
-# Outside CI. The model bench runs first at every corner on the extracted afe,
+# Outside CI. The model bench runs first at every corner on the extracted blocks,
 # and its parameter files feed brurx_model. Results, failures too, land in
 # doc/long_prbs.txt and doc/bathtub.txt, and the bathtub curves in
 # doc/bathtub.png. MODEL_JOBS runs of Icarus go at once.
@@ -221,4 +221,4 @@ time-step: all
 	    --at time_step=2p,5p,10p --out build/time_step
 	python3 -m benches.time_step build/time_step doc/time_step.txt \
 	    "# channel_prbs at tt, 20 uA pp, 10 uA background, against its time step" \
-	    "# Written by benches/time_step.py (make time-step) on the extracted afe." ""
+	    "# Written by benches/time_step.py (make time-step) on the extracted blocks." ""

@@ -122,7 +122,7 @@ def worst_sensitivity(by_corner):
 def header(title, command):
     return (f"# {title}\n"
             f"# Written by benches/model_long.py ({command}) from the model bench's parameters of each\n"
-            f"# corner, on the extracted afe. brurx_model, PRBS7 at {BIT_RATE / 1e6:.0f} Mb/s. Each rail carries"
+            f"# corner, on the four extracted blocks. brurx_model, PRBS7 at {BIT_RATE / 1e6:.0f} Mb/s. Each rail carries"
             f" {BACKGROUND * 1e6:.0f} uA + (ipp/2) b,\n"
             f"# b the bit on rail p and its complement on rail n, so ipp is the differential peak-to-peak"
             f" current.\n"
