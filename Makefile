@@ -6,6 +6,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS   := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG     := signoff/brurx.toml
+COSIM      := build/selftest/brurx_selftest_cosim.so
 
 .PHONY: all netlists layout layout-png unit signoff test channel pending plots clean crossings mismatch \
         model-corners long-prbs bathtub time-step
@@ -63,8 +64,6 @@ layout-png: layout layout/render.py
 # vlnggen compiles with Verilator, which took 14 % less time than Icarus in a
 # 40 ns run of the deck. Verilator warns of the prefix chain of shorter, which
 # one always_comb block computes in order.
-
-COSIM := build/selftest/brurx_selftest_cosim.so
 
 $(COSIM): rtl/brurx_selftest.sv benches/brurx_selftest_cosim.v
 	@rm -rf build/selftest/brurx_selftest_cosim_obj_dir $@

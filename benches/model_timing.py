@@ -138,14 +138,16 @@ def cycle_edges(time, clock, sample, vdd, cycles):
     return found
 
 
-def decisions(time, q, edges, vdd):
-    """q of each cycle, read just ahead of the next cycle's clk_sample edge."""
+def decisions(time, q, edges, vdd, settled=True):
+    """q of each cycle, read just ahead of the next cycle's clk_sample edge. With settled, q must sit on a
+    rail; a step run may change its input inside the latch's aperture, where the latch resolves slowly, so
+    there q is read by the half of the supply it lies in."""
     found = []
     for (_, sample), (_, next_sample) in zip(edges, edges[1:]):
         value = value_at(time, q, next_sample - 10e-12)
         if value is None:
             raise MeasureError(f"q is not recorded ahead of {next_sample:.4g} s")
-        if min(abs(value), abs(value - vdd)) > 0.2 * vdd:
+        if settled and min(abs(value), abs(value - vdd)) > 0.2 * vdd:
             raise MeasureError(f"q is {value:.3g} V ahead of {next_sample:.4g} s, on neither rail")
         found.append(value > vdd / 2)
     return found
@@ -188,7 +190,7 @@ def step_points(time, waves, vdd, delay, plan):
     change at the slicer's inputs is bent by the latch's kickback once it evaluates, so it is referred to the
     source, and the source's quiet delay to the inputs is added afterwards."""
     edges = cycle_edges(time, waves["clk"], waves["clk_sample"], vdd, len(plan) + 1)
-    found = decisions(time, waves["q"], edges, vdd)
+    found = decisions(time, waves["q"], edges, vdd, settled=False)
     points = {+1: [], -1: []}
     for cycle, ((offset, direction), decided) in enumerate(zip(plan, found)):
         sample = edges[cycle][1]

@@ -92,6 +92,18 @@ class Held(unittest.TestCase):
         with self.assertRaises(MeasureError):
             timing.held_delay(time, found, VDD)
 
+    def test_unresolved_q_fails_a_held_run(self):
+        time = [0.0, 1e-9, 2e-9, 3e-9]
+        edges = [(0.0, 0.5e-9), (1.25e-9, 1.75e-9)]
+        with self.assertRaises(MeasureError):
+            timing.decisions(time, [0.0, 0.85, 0.85, 0.85], edges, 1.08)
+
+    def test_unresolved_q_of_a_step_run_reads_by_its_half(self):
+        time = [0.0, 1e-9, 2e-9, 3e-9]
+        edges = [(0.0, 0.5e-9), (1.25e-9, 1.75e-9)]
+        self.assertEqual(timing.decisions(time, [0.0, 0.85, 0.85, 0.85], edges, 1.08, settled=False), [True])
+        self.assertEqual(timing.decisions(time, [0.0, 0.25, 0.25, 0.25], edges, 1.08, settled=False), [False])
+
     def test_inputs_alternate_from_plus(self):
         inputs = timing.held_inputs(4)
         levels = [pwl_at(inputs, timing.edge(cycle) + 0.3e-9) for cycle in range(4)]
