@@ -26,25 +26,28 @@ In test mode an injector replaces the light with a current steered by the
 PRBS7 bit of the self-test logic, brurx_selftest, which counts the errors of
 the retimed decisions (Section 7). A real-number model of the channel,
 brurx_model, serves chip simulations and takes its parameters from the
-extracted core at each corner (Section 8).
+extracted blocks at each corner (Section 8). Every cell of the IP carries the
+prefix brurx_, so its GDS, LEF and netlists never collide with a chip's own
+cells.
 
 2 Block diagram
 ===============
 
-The channel is built from the blocks below. afe holds both TIAs and the LA
-and is the drawn core. The other blocks are schematics, and the clock buffer
-and the two flops are kit cells.
+The channel is built from the blocks below. brurx_afe holds both TIAs and
+the LA. brurx_afe, brurx_slicer, brurx_injector and brurx_bias are drawn in
+Magic and extracted (Section 9). The channel top, brurx_rx, is SPICE, and the
+clock buffer and the two flops are kit cells.
 
 .. code-block:: text
 
-    light_p ->|PD|--inp--+--[tia]--tiap--+                  +--[slicer]--q--[flop]--> dout
-                         |  (sink)       +--[la 1]--[la 2]--+     ^            ^
-    light_n ->|PD|--inn--+--[tia]--tian--+                    clk_sample    clk_buf
-                         |                                        ^            ^
-                 [injector]<--tx_data--[flop]<-- tx_bit    clk -->[clock buffer and delay]
+    light_p ->|PD|--inp--+--[brurx_tia]--tiap--+                 +--[brurx_slicer]--q--[flop]--> dout
+                         |  (sink)             +--[brurx_la]-----+       ^               ^
+    light_n ->|PD|--inn--+--[brurx_tia]--tian--+                     clk_sample        clk_buf
+                         |                                               ^               ^
+              [brurx_injector]<--tx_data--[flop]<-- tx_bit     clk -->[clock buffer and delay]
                      ^ nbias
-    iref -->[bias]---+--> sinks, LA tails, injector     [brurx_selftest] --> test_pass,
-                                                                            test_errors[7:0]
+    iref -->[brurx_bias]-+--> sinks, LA tails, injector    [brurx_selftest] --> test_pass,
+                                                                               test_errors[7:0]
 
 2.1 Blocks
 ----------
@@ -60,24 +63,26 @@ reference.
    * - Block
      - Devices
      - Operating point
-   * - tia
-     - inverter of 12 um / 0.13 um NMOS (4 fingers) and 36 um / 0.13 um PMOS
+   * - brurx_tia
+     - inverter of 12 um / 0.13 um NMOS (8 fingers) and 36 um / 0.13 um PMOS
        (8 fingers), rppd Rf of 3.7 kOhm at 1 um by 14.0 um, sink of twelve
        strings of two 2 um / 1 um units in series
      - 0.39 mA in the inverter, 60 uA in the sink
-   * - la
+   * - brurx_la
      - stage 1 pair 50 um / 0.35 um (8 fingers) with 850 Ohm loads, stage 2 pair
-       28 um / 0.25 um with 2.7 kOhm loads
+       28 um / 0.25 um (8 fingers) with 2.7 kOhm loads
      - tails of 600 uA and 300 uA
-   * - slicer
-     - StrongARM latch with an 8 um / 0.25 um input pair, two buffers on
-       each latch node, NAND SR latch
+   * - brurx_slicer
+     - StrongARM latch with an 8 um / 0.25 um input pair (8 fingers), two
+       buffers on each latch node (the first of 2.1 um and 1.4 um, the second
+       of 1.5 um), NAND SR latch
      - dynamic
-   * - injector
+   * - brurx_injector
      - sink of 1.58 um / 1 um, three steering switches of 2 um / 0.13 um
+       (2 fingers each)
      - 8 uA
-   * - bias
-     - diode of 4 um / 1 um, 1.3 kOhm rppd filter on nbias
+   * - brurx_bias
+     - diode of 4 um / 1 um (2 fingers), 1.3 kOhm rppd filter on nbias
      - 20 uA
 
 3 Ports
@@ -222,8 +227,9 @@ Section 11.
 5 Electrical characteristics
 ============================
 
-Every figure of this section comes from one run of .ci/run on a clean clone
-of commit 9e57781, whose `make test` runs `signoff run signoff/brurx.toml`.
+The figures of this section have not been renewed for the drawn blocks of
+this release, whose run the README gives. Every figure of this section comes
+from one run of .ci/run on a clean clone of commit 9e57781, whose `make test` runs `signoff run signoff/brurx.toml`.
 The commits after it change documents, records and the defaults of the
 model. The core afe is simulated from the netlist that Magic
 extracts from its drawn layout, with capacitance only, and bias, injector
@@ -654,9 +660,9 @@ The pass rule of a die is given below.
 test_pass cannot rise earlier than 161 cycles after test_en rises, the two
 release flops, the 16-cycle hold-off, at least 16 cycles of lock and 127
 compared bits. The logic benches read the outputs 420 cycles after test_en
-rises. The selftest bench runs the whole channel in
-transistors with the logic through d_cosim, and passes with no error at
-every corner (Section 5).
+rises. The selftest bench runs the whole channel in transistors with the
+logic through d_cosim, as a library that ngspice's vlnggen compiles with
+Verilator, and passes with no error at every corner (Section 5).
 
 8 Channel model
 ===============
@@ -664,33 +670,38 @@ every corner (Section 5).
 brurx_model (rtl/brurx_model.sv) is a real-number model of the channel in
 SystemVerilog for chip simulations. It is not for synthesis and runs in
 Icarus Verilog with -g2012. Its ports are those of brurx_rx, with the two
-photocurrents, iref, vdd and vss as reals in A and V. Each rail's TIA follows
-Zt = Rf (1 - 1/(gm Rf)) a/(1+a) with a = gm/go and one pole at
-G (gm + go) / (2 pi ((go + G)(Ci + Cf) + Cf (gm - G) + Co G)), where G is
-1/Rf. The LA limits as LA_LIMIT tanh(LA_GAIN v / LA_LIMIT) ahead of its own
-pole at LA_BANDWIDTH. The slicer decides CLOCK_TO_SAMPLE after each rising
-clock edge on the LA output plus a seeded Gaussian input noise of
-NOISE_CURRENT rms, which is drawn once a decision and referred to the LA
-output by the small-signal gain. OFFSET_CURRENT adds an input offset. The
-decision is held and taken to dout CLOCK_TO_OUTPUT after the next rising
-edge, as the SR latch and the dout flop do. tx_bit is retimed on the rising
-edge and, in test mode, steers INJECTOR_CURRENT / 2 to the rail of the bit.
-Without iref, with the supply out of range or with an unknown test current,
-the decision is unknown.
+photocurrents, iref, vdd and vss as reals in A and V. Each rail's TIA has
+the low-frequency transimpedance Zt = Rf (1 - 1/(gm Rf)) a/(1+a) with a =
+gm/go, behind a second-order section of unit gain with the natural frequency
+TIA_FREQUENCY and the quality TIA_QUALITY. The LA limits as LA_LIMIT
+tanh(LA_GAIN v / LA_LIMIT) ahead of its own pole at LA_BANDWIDTH. The slicer
+decides CLOCK_TO_SAMPLE after each rising clock edge on the LA output plus a
+seeded Gaussian input noise of NOISE_CURRENT rms, which is drawn once a
+decision and referred to the LA output by the small-signal gain.
+OFFSET_CURRENT adds an input offset. The decision is held and taken to dout
+CLOCK_TO_OUTPUT after the next rising edge, as the SR latch and the dout
+flop do. tx_bit is retimed on the rising edge and, in test mode, steers
+INJECTOR_CURRENT / 2 to the rail of the bit. Without iref, with the supply
+out of range or with an unknown test current, the decision is unknown.
 
 8.1 Parameters
 --------------
 
-The model bench (model, a command bench of `signoff run
-signoff/brurx.toml`) simulates afe, bias, injector and slicer at its corner
-through port-level AC, DC and noise runs, with afe extracted from its layout.
-Each rail's admittance is read with the other rail in antiphase (design
-failures, Section 6.1), and no device is probed by name. The table below
-gives the parameters of each corner from the run that the results of
-Section 5 come from. The extracted afe is simulated as extracted, with
-pre_layout = 0, so the model follows tia_ac and not the full-overlap bound of
-Section 9. The defaults of brurx_model are the tt column, and its delays are
-the tt figures of Section 6.
+The model bench (model, a command bench of `signoff run signoff/brurx.toml`)
+simulates the four extracted blocks at its corner. Port-level DC and noise
+runs give Rf, gm, go and the noise, with each rail's admittance read with
+the other rail in antiphase (design failures, Section 6.1), and no device is
+probed by name. The TIA's second-order section is fitted by least squares to
+an AC run of the blocks with pre_layout = 1 on every extracted device, the
+full-overlap bound of Section 9.3, with the diode's carrier pole divided
+out, and the LA's gain and bandwidth are read on the same bound. A short
+transient of the clock buffer, the delay chain and the slicer times
+CLOCK_TO_SAMPLE as the instant at which a sign change of the slicer's input
+is decided either way. The table below gives the parameters of each corner
+from the runs of make model-corners on the code of this release. The
+defaults of brurx_model are the tt figures of an earlier run on the core
+before its redraw, so a chip simulation sets every parameter of its corner
+from this table.
 
 .. list-table::
    :header-rows: 1
@@ -701,134 +712,94 @@ the tt figures of Section 6.
      - ss_cold
      - ff_cold
      - Unit
-   * - Rf, rail p
+   * - Rf, each rail
      - 3666.8
      - 4101.1
      - 3993.0
      - 3280.6
      - Ohm
-   * - Rf, rail n
-     - 3666.8
-     - 4101.1
-     - 3993.0
-     - 3280.6
-     - Ohm
-   * - gm, rail p
-     - 6.714
-     - 3.634
-     - 1.862
-     - 12.165
+   * - gm, each rail
+     - 6.384
+     - 3.423
+     - 1.734
+     - 11.681
      - mS
-   * - gm, rail n
-     - 6.714
-     - 3.634
-     - 1.862
-     - 12.165
-     - mS
-   * - go, rail p
-     - 433.5
-     - 260.2
-     - 104.5
-     - 763.5
+   * - go, each rail
+     - 414.6
+     - 245.2
+     - 97.5
+     - 743.5
      - uS
-   * - go, rail n
-     - 433.5
-     - 260.2
-     - 104.5
-     - 763.5
-     - uS
-   * - Ci, rail p, with the diode
-     - 170.3
-     - 177.7
-     - 170.4
-     - 163.6
-     - fF
-   * - Ci, rail n, with the diode
-     - 172.2
-     - 179.6
-     - 172.2
-     - 165.5
-     - fF
-   * - Cf, rail p
-     - 18.70
-     - 18.07
-     - 18.38
-     - 19.40
-     - fF
-   * - Cf, rail n
-     - 18.52
-     - 17.89
-     - 18.20
-     - 19.22
-     - fF
-   * - Co, rail p
-     - 213.5
-     - 199.6
-     - 227.3
-     - 229.2
-     - fF
-   * - Co, rail n
-     - 214.3
-     - 200.4
-     - 228.2
-     - 230.0
-     - fF
-   * - LA_GAIN
-     - 11.83
+   * - TIA_FREQUENCY, fitted on the bound
+     - 975.5
+     - 677.9
+     - 466.4
+     - 1375.9
+     - MHz
+   * - TIA_QUALITY, fitted on the bound
+     - 0.732
+     - 0.790
+     - 0.805
+     - 0.657
+     - 
+   * - LA_GAIN, on the bound
+     - 11.81
      - 8.51
-     - 17.33
-     - 14.64
-     -
-   * - LA_BANDWIDTH
-     - 965.3
-     - 930.0
-     - 814.1
-     - 1006.2
+     - 17.30
+     - 14.61
+     - 
+   * - LA_BANDWIDTH, on the bound
+     - 838.6
+     - 817.5
+     - 712.1
+     - 864.7
      - MHz
    * - LA_LIMIT
-     - 0.777
-     - 0.759
+     - 0.778
+     - 0.761
      - 0.796
      - 0.762
      - V
    * - NOISE_CURRENT
-     - 0.1886
-     - 0.1958
-     - 0.1495
-     - 0.1740
+     - 0.188
+     - 0.195
+     - 0.148
+     - 0.174
      - uA rms
    * - INJECTOR_CURRENT
-     - 16.26
-     - 15.59
-     - 14.79
-     - 17.15
-     - uA pp
-   * - TIA pole of the model, mean of the rails
-     - 994
-     - 724
-     - 510
-     - 1266
-     - MHz
-   * - transistor -3 dB frequency
-     - 1120
-     - 851
-     - 609
-     - 1342
-     - MHz
-
-The model's pole lies 6 % to 16 % below the transistors' -3 dB frequency,
-because the lumped output capacitance holds the Miller capacitance of the
-LA input (design failures, Section 6.3). Eyes and error counts from the
-model are therefore pessimistic.
+     - 16.25
+     - 15.57
+     - 14.73
+     - 17.17
+     - uA
+   * - clk to clk_sample
+     - 323.6
+     - 504.3
+     - 505.8
+     - 220.5
+     - ps
+   * - CLOCK_TO_SAMPLE, clk to the decision instant
+     - 384.5
+     - 620.0
+     - 642.9
+     - 257.5
+     - ps
 
 8.2 Agreement with the transistors
 ----------------------------------
 
-The model bench runs brurx_model in Icarus on a 1 uA pp sine of light at
-10 MHz and measures its transimpedance from the model's own TIA output. It
-subtracts the differential transimpedance of the transistors from an AC run
-of the same corner. The model's figure is simulated from its parameters, not
-copied from the transistor figure. The table below gives both at each corner.
+The model bench runs brurx_model in Icarus on a 1 uA pp sine of light at 10
+MHz and measures its transimpedance from the model's own TIA output, and
+finds its -3 dB bandwidth by a sine search in Icarus. It subtracts the
+transistors' figures of the same corner, from an AC run on the extracted
+blocks for the transimpedance and on the full-overlap bound for the
+bandwidth. It then runs the whole channel on the bound and the model on a
+36-bit pattern that holds PRBS7's worst runs (seven ones then a lone zero,
+and the reverse) at 8 uA pp, and compares the TIA's differential output at
+each one's decision instant, the transistors' at clk_sample and the model's
+at CLOCK_TO_SAMPLE, as a percentage of the transistors' swing. The model's
+figures are simulated from its parameters, not copied from the transistor
+figures. The table below gives them at each corner, from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -840,29 +811,64 @@ copied from the transistor figure. The table below gives both at each corner.
      - ff_cold
      - Unit
    * - model transimpedance, model.zt_db
-     - 70.382
-     - 71.053
-     - 70.296
-     - 69.570
+     - 70.360
+     - 71.016
+     - 70.197
+     - 69.553
      - dBOhm
    * - transistor transimpedance
-     - 70.344
-     - 71.001
-     - 70.210
-     - 69.541
+     - 70.322
+     - 70.960
+     - 70.105
+     - 69.525
      - dBOhm
    * - model less transistors, model.zt_diff_db
-     - 0.037
-     - 0.053
-     - 0.086
-     - 0.028
+     - 0.038
+     - 0.055
+     - 0.093
+     - 0.029
      - dB
+   * - model -3 dB bandwidth
+     - 927.8
+     - 717.0
+     - 510.9
+     - 1095.3
+     - MHz
+   * - transistors' -3 dB bandwidth on the bound
+     - 932.5
+     - 714.4
+     - 504.9
+     - 1111.4
+     - MHz
+   * - model less transistors, model.bw_diff_pct
+     - -0.51
+     - 0.37
+     - 1.19
+     - -1.44
+     - %
+   * - TIA output at each one's instant, model.eye_diff_pct
+     - 1.10
+     - 14.93
+     - 9.14
+     - 0.25
+     - % of swing
+   * - TIA output at one instant, model.eye_decision_diff_pct
+     - 1.86
+     - 1.09
+     - 1.19
+     - 3.18
+     - % of swing
    * - PRBS7 errors at 1.25 Gb/s, 20 uA pp
      - 0
      - 0
      - 0
      - 0
      - bits
+
+model_eye_agreement misses its 10 % at ss_hot. The slicer decides 116 ps
+after clk_sample there, late in a lone bit, where the TIA output is already
+moving, and read at that one instant the model and the transistors differ by
+1.09 % (design failures, Section 6.5). The row is open in signoff/pending.
 
 The planted fault feedback_resistor halves the one Rf length constant of the
 layout script and the schematic, so both rails change. signoff rebuilds the
@@ -876,21 +882,23 @@ to 2241 Ohm on each rail.
 ----------------------------
 
 A chip simulation instantiates brurx_model in place of brurx_rx and sets the
-parameters of its corner from the table of Section 8.1, and CLOCK_TO_SAMPLE,
-CLOCK_TO_OUTPUT and CLOCK_TO_TEST from the table of Section 6 (the slicer's
-clock, the dout delay and the injected data). STEP is the time step
-of the model, 5 ps by default, and a step of 25 ps still resolves the poles
-at 800 Mb/s. NOISE_SEED sets the noise draws, and OFFSET_CURRENT an offset
-for a given die, with a sigma of 0.96 uA from Section 5. The example below
-shows an instance at ss_cold with the LA parameters of that corner.
+parameters of its corner from the table of Section 8.1, and CLOCK_TO_OUTPUT
+and CLOCK_TO_TEST from the table of Section 6 (the dout delay and the
+injected data). STEP is the time step of the model, 5 ps by default.
+NOISE_SEED sets the noise draws, and OFFSET_CURRENT an offset for a given
+die, with a sigma of 0.96 uA from Section 5. The example below shows an
+instance at ss_cold with the TIA, LA and sampling parameters of that corner.
 
 .. code-block:: systemverilog
 
     brurx_model #(
-        .LA_GAIN        (17.33),
-        .LA_BANDWIDTH   (814.1e6),
-        .OFFSET_CURRENT (1.0e-6),
-        .NOISE_SEED     (7)
+        .TIA_FREQUENCY   (466.4e6),
+        .TIA_QUALITY     (0.805),
+        .LA_GAIN         (17.30),
+        .LA_BANDWIDTH    (712.1e6),
+        .CLOCK_TO_SAMPLE (642.9e-12),
+        .OFFSET_CURRENT  (1.0e-6),
+        .NOISE_SEED      (7)
     ) channel (
         .inp (photocurrent_p), .inn (photocurrent_n), .clk (clk), .iref (20e-6),
         .test_en (test_en), .tx_bit (tx_bit), .dout (dout), .vdd (1.08), .vss (0.0)
@@ -899,12 +907,12 @@ shows an instance at ss_cold with the LA parameters of that corner.
 The self-test logic's bench closes the loop around the model
 (tests/logic/brurx_loop_tb.sv). brurx_selftest drives the model's injector
 and checks its retimed bit. The loop passes at the model's own latency of 3
-cycles and with 1 to 3 more cycles of wiring, and never passes one cycle past
-the latencies it searches. It passes with 1 uA of differential light of each
-sign and with 4 uA on one rail. Light of 20 uA on one rail, an inverted dout
-and a missing iref read 255 errors and never pass, and a pulse of light after
-a pass drops it. logic_bench counts the failures of this bench and of the
-bench of the logic alone.
+cycles and with 1 to 3 more cycles of wiring, and never passes one cycle
+past the latencies it searches. It passes with 1 uA of differential light of
+each sign and with 4 uA on one rail. Light of 20 uA on one rail, an inverted
+dout and a missing iref read 255 errors and never pass, and a pulse of light
+after a pass drops it. logic_bench counts the failures of this bench and of
+the bench of the logic alone.
 
 8.4 Long runs and bathtub
 -------------------------
@@ -913,9 +921,10 @@ make long-prbs runs the model bench at every corner and then 10^6 bits of
 PRBS7 at 800 Mb/s on brurx_model, at 8 uA and 20 uA pp of differential
 current with 10 uA of background on each rail, the noise of each corner and
 a stated offset of 3.0 uA, about three sigma of the extracted offset. Each
-rail carries ibg + (ipp/2) b, as in every transistor bench.
-doc/long_prbs.txt records the runs on the core of this release. The table
-below gives their errors.
+rail carries ibg + (ipp/2) b, as in every transistor bench. The clock rises
+0.875 ns after each bit starts, as in channel_prbs, and the model decides
+its CLOCK_TO_SAMPLE later (Section 8.1). doc/long_prbs.txt records the runs
+on the blocks of this release. The table below gives their errors.
 
 .. list-table::
    :header-rows: 1
@@ -924,123 +933,161 @@ below gives their errors.
      - 8 uA pp
      - 20 uA pp
    * - tt
-     - 1 error in 999980 bits
+     - 0 errors in 999980 bits
      - 0 errors in 999980 bits
    * - ss_hot
-     - 60 errors in 999980 bits
+     - 113 errors in 999980 bits
      - 0 errors in 999980 bits
    * - ss_cold
-     - 293 errors in 999980 bits
+     - 0 errors in 999980 bits
      - 0 errors in 999980 bits
    * - ff_cold
      - 0 errors in 999980 bits
      - 0 errors in 999980 bits
 
 At 8 uA pp the decision sees 4 uA either way, and the offset of 3.0 uA,
-which favours ones, leaves 1 uA for the zeros. A count over the records of
-these runs finds every error on a zero right after a one, which the model's
-TIA pole, 6 % to 16 % slower than the transistors' (Section 8.1), has not
-let settle. They are recorded as
-they are. The transistor rows at 8 uA pp, without an offset, have no error.
+which favours ones, leaves 1 uA for the zeros. At ss_hot the model decides
+116 ps after clk_sample, the latest of the four corners, and the noise of
+that corner is the largest. The errors are recorded as they are, and their
+bit patterns were not counted. The transistor rows at 8 uA pp, without an
+offset, have no error at any corner.
 
 make bathtub runs 10^5 bits at each point, with the same noise and offset,
-against the differential photocurrent at the nominal sampling instant and
-against the sampling phase at 8 uA pp. doc/bathtub.txt records every point.
-The table below gives the least current with no error at it and above it,
-the range of phases with no error around the nominal instant, and the
-phases with no error anywhere in the sweep.
+against the differential photocurrent at the nominal sampling instant, the
+channel's own, and against the sampling phase at 8 uA pp. doc/bathtub.txt
+records every point. The table below gives the least current with no error
+at it and above it, and the phases with no error at 8 uA pp.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - No error from
-     - Around the nominal instant
      - Phases with no error, 8 uA pp
    * - tt
      - 8 uA pp
-     - none, 1 error at 0 UI
-     - +0.05 to +0.20 UI
+     - -0.20 to +0.10 UI
    * - ss_hot
      - 10 uA pp
-     - none, 7 errors at 0 UI
-     - +0.05 to +0.20 UI
+     - none
    * - ss_cold
-     - 10 uA pp
-     - none, 28 errors at 0 UI
-     - none, 4 errors at +0.10 UI
+     - 8 uA pp
+     - -0.15 to +0.00 UI
    * - ff_cold
      - 8 uA pp
-     - -0.10 to +0.25 UI
-     - -0.10 to +0.25 UI
+     - -0.15 to +0.20 UI
 
-The nominal instant of the model bench lies half a unit interval after the
-diode's and the model's own group delay, which puts it about 0.1 UI ahead
-of the centre of the model's eye at tt, ss_hot and ss_cold. With the stated
-offset of 3.0 uA the model receives 8 uA pp with no error at tt and ss_hot
-from a sampling phase of +0.05 UI to +0.20 UI, and at ss_cold it does not
-within the 10^5 bits of a point. The channel itself samples on its own
-delayed clock, whose sampling windows Section 5 gives, and channel_prbs at
-8 uA pp, without an offset, had no error at any corner in the run of
-Section 5.
+With the stated offset of 3.0 uA the model receives 8 uA pp with no error in
+the 10^5 bits of a point at tt, ss_cold and ff_cold at the channel's own
+sampling instant, and needs 10 uA pp at ss_hot. channel_prbs at 8 uA pp,
+without an offset, had no error at any corner in the run of the README.
 
-9 Drawn core
-============
+9 Drawn blocks
+==============
 
-The core afe, both TIAs and the LA, is drawn by layout/afe.tcl with Magic's
-generators for the kit's own devices, and make layout writes
-build/layout/afe.gds. The floorplan is mirrored about a vertical axis. From
-the bottom, three LA tail rows and two sink rows share the nbias line, which
-runs on the axis in Metal5 and stops between the sink rows. Above them come
-the feedback resistors, side by side between dummy strips, the PMOS and NMOS
-rows of the TIA inverters, the two LA pairs and their loads. The TIA NMOS,
-the TIA PMOS and the LA stage-1 pair are each one device on one continuous
-diffusion, in pairs of fingers A B B A with shared source strips and one
-dummy finger at each end. The two fingers of a pair share a drain strip and
-one gate head. The sink strings of both rails alternate in two rows, three
-groups of each rail in each row, so both sinks share one centroid. The
-picture below is rendered from the built GDS by make layout-png.
+The four analog blocks are drawn by short Magic Tcl scripts with Magic's
+generators for the kit's own devices: layout/afe.tcl, layout/slicer.tcl,
+layout/injector.tcl and layout/bias.tcl, which share the painting procedures
+of layout/paint.tcl. make layout writes each block's GDS and LEF into
+build/layout. Each block passes the kit's KLayout DRC deck with no error,
+matches its schematic in LVS and has its own sign-off configuration of kind
+analog, and every bench of the channel simulates the netlists that Magic
+extracts from them, with capacitance only. The picture below is rendered
+from the built GDS by make layout-png, with brurx_afe, brurx_slicer,
+brurx_injector and brurx_bias from left to right.
 
-.. image:: afe_layout.png
+.. image:: layout.png
 
-The core measures 43.5 um by 75.6 um (3286.9 um2, afe.area_um2 of
-`signoff run signoff/afe.toml`). It passes the kit's KLayout DRC deck and
-matches its schematic in LVS. Every bench of the channel simulates the
-netlist that Magic extracts from it, with capacitance only.
-
-The table below gives the fingers of each rail that sit at a diffusion end,
-as the wiring bench counts them from the extracted strip areas and
-perimeters, beside those of the core before it was redrawn.
+The table below gives the size of each block, from the LEF check and the
+area figure of its own `signoff run`.
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
-     - Rail p at an end
-     - Rail n at an end
-     - Dummies
-     - Before
-   * - TIA NMOS
-     - 0 of 4
-     - 0 of 4
-     - 2
-     - 4 of 4 and 2 of 4
-   * - TIA PMOS
-     - 0 of 8
-     - 0 of 8
-     - 2
-     - 4 of 8 and 2 of 8
-   * - LA stage-1 pair
-     - 0 of 8
-     - 0 of 8
-     - 2
-     - 4 of 8 and 2 of 8
+   * - Block
+     - Width by height
+     - Area
+     - Locked row of its configuration
+   * - brurx_afe
+     - 59.64 um by 61.21 um
+     - 3650.6 um2
+     - afe_zt, transimpedance of the drawn core
+   * - brurx_slicer
+     - 18.40 um by 21.65 um
+     - 398.4 um2
+     - slicer_ber_8u, PRBS7 errors at 8 uA pp, tt
+   * - brurx_injector
+     - 16.10 um by 9.40 um
+     - 151.3 um2
+     - injector_selftest, self-test pass at every corner
+   * - brurx_bias
+     - 9.12 um by 7.81 um
+     - 71.2 um2
+     - bias_startup, settling after the supply ramp
+
+9.1 Floorplan and matching
+--------------------------
+
+brurx_afe is mirrored about a vertical axis, with nbias on the axis. The TIA
+NMOS and PMOS rows, the LA stage-1 pair and the LA stage-2 pair are each one
+device on one continuous diffusion, in pairs of fingers that share a drain
+strip, with shared source strips and two dummy fingers at each end. The pairs
+follow the order A B B A B A A B. This order is point-symmetric, so both rails
+share one centroid and see the same distances to the diffusion ends. The
+kit's models carry no diffusion-length terms, so no simulation shows that
+stress, and the table below gives each rail's mean of 1/SA + 1/SB over its
+fingers (SA and SB the distances from a finger to the two ends of its
+diffusion), which the wiring bench prints from the drawn rows, beside those
+of the core before it was redrawn. The sink strings sit in two mirrored
+blocks beside the TIA rows, and both TIA inputs run on Metal2 tracks between
+the PMOS and NMOS rows that swap places at the axis, so they carry the same
+capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Rail p
+     - Rail n
+     - Before, rail p and rail n
+   * - TIA PMOS, 8 fingers a rail
+     - 0.5191 per um
+     - 0.5191 per um
+     - 0.8467 and 0.4579 per um
+   * - TIA NMOS, 8 fingers a rail
+     - 0.5191 per um
+     - 0.5191 per um
+     - 1.197 and 0.798 per um, 4 fingers a rail
+   * - LA stage-1 pair, 8 fingers a rail
+     - 0.3771 per um
+     - 0.3771 per um
+     - 0.328 and 0.640 per um
+   * - LA stage-2 pair, 8 fingers a rail
+     - 0.4306 per um
+     - 0.4306 per um
+     - two mirrored devices
+   * - slicer input pair, 8 fingers a rail
+     - 0.4306 per um
+     - 0.4306 per um
+     - not drawn
+
+brurx_slicer has the StrongARM latch below its vdd strap and the SR latch
+with its buffers above it, each half mirrored about the axis, with the
+clocked tail on the axis. brurx_injector has its three steering switches as
+pairs of one diffusion with a dummy at each end, the sink of 1.58 um as one
+finger between two dummies, and its logic to the right, and the left side is
+kept free for the trim DAC. brurx_bias has the diode's two 2 um fingers on
+one diffusion with a dummy at each end and the filter resistor beside them.
+
+9.2 Wiring
+----------
 
 The table below gives the extracted wiring capacitance of the TIA nodes, each
 to ground and to every other net, from the wiring bench, against the budgets
-of the layout that the wiring rows hold. Four of the five miss their budget
-and stand in signoff/pending, and the design failures give the attempts in
-Section 5.7.
+of the layout that the wiring rows hold. The two inputs now carry the same
+load, but the node rows miss their budgets, tiap by 0.82 fF after it had
+been met, and they stand in signoff/pending with the attempts of the design
+failures, Sections 5.7 and 5.8.
 
 .. list-table::
    :header-rows: 1
@@ -1049,20 +1096,27 @@ Section 5.7.
      - Extracted
      - Budget
    * - inp, inn
-     - 13.59 fF, 15.35 fF
+     - 14.25 fF, 14.23 fF
      - 8 fF
+   * - inp less inn, in total
+     - 0.015 fF
+     - 0.5 fF
+   * - inp less inn, to vdd
+     - -0.0008 fF
+     - 0.3 fF
    * - tiap, tian
-     - 9.85 fF, 10.27 fF
+     - 10.82 fF, 11.05 fF
      - 10 fF
    * - inp to inn
-     - 1.32 fF
+     - 2.261 fF
      - 1 fF
-   * - inp to nbias, inn to nbias
-     - 2.35 fF, 2.18 fF
-     -
-   * - inp or inn to an LA output
-     - 0 fF
-     -
+
+The extracted wiring of the other blocks, from their extracted netlists, is
+0.60 fF on each of the injector's outputs outp and outn, 4.81 fF and 4.70 fF
+on the slicer's latch nodes, and 3.53 fF and 3.40 fF on its inputs.
+
+9.3 Full-overlap bound
+----------------------
 
 The extracted devices carry pre_layout = 0, which in the kit's models
 shortens the overlap length by about 30 % on the assumption that the
@@ -1072,7 +1126,7 @@ simulates the extracted netlist as it is, and tia_full_overlap the same
 netlist with pre_layout = 1, the kit's default that the schematics already
 simulate, on all four blocks with the channel's wire loads between them.
 The second is the conservative bound, and its row holds 500 MHz at every
-corner. The table below gives both from the same run.
+corner. The table below gives both from the run of the README.
 
 .. list-table::
    :header-rows: 1
@@ -1085,16 +1139,23 @@ corner. The table below gives both from the same run.
      - ff_cold
    * - tia_ac
      - pre_layout = 0, as extracted
-     - 1120 MHz
-     - 852 MHz
-     - 609 MHz
-     - 1342 MHz
+     - 1101 MHz
+     - 832 MHz
+     - 587 MHz
+     - 1326 MHz
    * - tia_full_overlap
      - pre_layout = 1, full overlap
-     - 948 MHz
-     - 731 MHz
-     - 524 MHz
-     - 1124 MHz
+     - 933 MHz
+     - 715 MHz
+     - 505 MHz
+     - 1112 MHz
+
+channel_full_overlap runs the whole channel at 8 uA pp on the same bound and
+fails unless it set every transistor of the four blocks (313). Its SR latch
+settles in 437.9 ps at ss_hot against 450 ps, with 0.256 ns of dout setup
+margin, and selftest_full_overlap reads the self-test's sampling position at
+0.399 UI at ff_cold and 0.185 UI at ss_cold, under the plan's 0.3 UI, while
+the self-test passes there with no error (design failures, Section 4.3).
 
 10 Curves
 =========
@@ -1130,7 +1191,8 @@ the high ones (ff_high_cold and ff_high_hot, 1.32 V, -40 C and 125 C). Slow
 and cold with high passives is the ss_cold corner of the sign-off. make
 crossings writes the configuration of these crossings with
 benches/crossings.py and runs every bench below with signoff sim, on the
-extracted afe of commit 9e57781. The fast hot crossings have no Liberty of
+extracted afe of commit 9e57781, with the other blocks as schematics. The
+crossings were not run again on the four drawn blocks of this release. The fast hot crossings have no Liberty of
 their own, so the dout flop's margins there take the largest requirement of
 the kit's fast, typical and slow files. The slicer's short bench carries LA
 levels for the four corners alone and is not run here, and channel_prbs
@@ -1262,17 +1324,26 @@ of the specification is met.
 
    * - Item
      - State
-   * - wiring_inp, wiring_inn, wiring_tian, wiring_inputs
-     - project rows on the extracted wiring of the TIA nodes, 13.59 fF,
-       15.35 fF, 10.27 fF and 1.32 fF against 8 fF, 8 fF, 10 fF and 1 fF,
-       with the attempts in the design failures, Section 5.7
-   * - slicer, injector and bias layouts
-     - not drawn yet, each to come with its configuration, locked row and
-       LEF
-   * - LEF of afe
-     - not written yet, to come with those of the other blocks
+   * - wiring_inp, wiring_inn, wiring_tiap, wiring_tian, wiring_inputs
+     - project rows on the extracted wiring of the TIA nodes, 14.25 fF,
+       14.23 fF, 10.82 fF, 11.05 fF and 2.261 fF against 8 fF, 8 fF, 10 fF,
+       10 fF and 1 fF, with the attempts in the design failures, Sections
+       5.7 and 5.8. wiring_tiap was met before the matched rows were
+       redrawn.
+   * - sample_ui_full_overlap
+     - the self-test's sampling position on the full-overlap bound,
+       0.185 UI at ss_cold against the plan's 0.3 UI, with the self-test
+       passing there (design failures, Section 4.3)
+   * - model_eye_agreement
+     - the model's TIA output less the transistors' at their own decision
+       instants, 14.93 % at ss_hot against 10 % (Section 8.2)
+   * - channel_top
+     - brurx_rx is not drawn, so the loads between the blocks are the
+       estimates of brurx_wiring in spice/brurx_rx.spice
 
 The start-up budget of 30 ns of the plan is not met, as the design failures
 record in Section 1.6, and the 100 ns row is. The design target of 530 MHz
-at ss_cold on the full-overlap bound is missed by about 6 MHz (design
-failures, Section 1.11), and the 500 MHz row is met.
+at ss_cold on the full-overlap bound is missed by about 25 MHz after the
+matched rows were redrawn (design failures, Sections 1.11 and 5.8), and the
+500 MHz row is met. The run time of CI is over the plan's budget of 180
+core-minutes (Section 5).

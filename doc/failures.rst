@@ -736,11 +736,12 @@ decision instant, the model's at its clock-to-sample delay and the
 transistors' at clk_sample, on a 36-bit pattern with PRBS7's worst runs at 8
 uA pp on the full-overlap bound. The model bench times its delay on the
 clock chain and the slicer as the instant at which a sign change of the
-slicer's input is decided either way, which falls 23 ps after clk_sample at
-tt and 88 ps after it at ss_hot. At ss_hot the lone bit's output is already
-moving then, and the row read 10.49 % against its 10 % limit in the model
-bench at ss_hot. Read at one instant, clk_sample plus the slicer's
-resolution, the model and the transistors differ by 0.89 % there, so the
+slicer's input is decided either way, which falls 61 ps after clk_sample at
+tt and 116 ps after it at ss_hot. At ss_hot the lone bit's output is already
+moving then. The row read 10.49 % against its 10 % limit on the core
+before its redraw and the first drawn slicer, and 14.93 % in the run of the
+README. Read at one instant, clk_sample plus the slicer's resolution, the
+model and the transistors differ by 0.89 % and 1.09 % there, so the
 model's time response follows the transistors and the miss comes from the
 two instants. Just after clk_sample the slicer's kickback also reaches the
 TIA outputs through the LA, about 1.3 mV of a 12 mV output at ff_cold. The
